@@ -1,0 +1,65 @@
+# selfcal_ref build and checks
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bgr_core core_startup ea_fc trim_dac bias_bm cal_switch cmp_sa
+TYPED := bgr_core core_startup trim_dac bias_bm cal_switch
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/selfcal_ref.toml
+
+.PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
+        res-unit sensitivity clean
+
+# main job: whole-circuit power-up at tt
+all: netlists logic
+	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05
+
+netlists: $(NETLISTS) build/tian/ref_analog_tian.spice
+
+build/tian/ref_analog_tian.spice: spice/ref_analog.spice benches/tian_copy.tcl
+	tclsh benches/tian_copy.tcl $< $@
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# leaves typed out by leafgen.tcl from their device lists
+schematics: $(TYPED:%=xschem/%.sch)
+
+xschem/%.sch: xschem/src/%.tcl xschem/leafgen.tcl
+	tclsh xschem/leafgen.tcl $< $@
+
+include flow/logic.mk
+
+# test command: the project's own short tests, then sign-off
+test: own-tests signoff
+
+own-tests: netlists logic
+	bash tests/run_own_tests.sh
+
+signoff: netlists logic
+	signoff run $(CONFIG)
+
+# recorded runs, outside CI
+op-from-zero: netlists logic
+	signoff sim $(CONFIG) op_zero --corner ss_cold
+
+supply-dip: netlists logic
+	signoff sim $(CONFIG) dip --corner ss_cold
+
+res-unit:
+	ngspice -b benches/res_unit.sp | grep -E '_ohm|rthz'
+
+sensitivity: netlists
+	signoff sim $(CONFIG) sensitivity --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+* dip: supply dip without reset after calibration, both residual offset signs
+.include $ROOT/spice/ref_analog.spice
+
+VSUP vsup 0 dc {vdd}
+* the dip is set by the control block
+VDIP vsup vdd dc 0 pwl(0 0 40u 0 40.5u 1.2 45u 1.2 45.5u 0)
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+echo "cal_ibranch_ua = $&cal_ibranch_ua"
+echo "trim_code = $&code"
+
+* one code either side of the null, a shallow and a deep dip each
+setplot const
+let final = vector(4)
+let n = 0
+foreach offset -1 1
+  let word = code + $offset
+  let rest = word
+  foreach bit 5 4 3 2 1 0
+    let weight = 2^$bit
+    if rest ge weight
+      alter vt$bit dc = $&supply
+      let rest = rest - weight
+    else
+      alter vt$bit dc = 0
+    end
+  end
+  foreach depth 0.6 1.4
+    alter @vdip[pwl] = [ 0 0 40u 0 40.5u $depth 45u $depth 45.5u 0 ]
+    tran 50n 100u
+    meas tran vend avg v(vref) from=95u to=100u
+    let final[n] = vend
+    let n = n + 1
+  end
+end
+print final
+let vref_after_dip_min_v = vecmin(final)
+let vref_after_dip_max_v = vecmax(final)
+echo "vref_after_dip_min_v = $&vref_after_dip_min_v"
+echo "vref_after_dip_max_v = $&vref_after_dip_max_v"
+.endc
+.end

@@ -1,0 +1,69 @@
+* line: VREF from 1.62 to 1.98 V after calibration at the corner
+.include $ROOT/spice/ref_analog.spice
+
+* the corner supply for the search, then 20 us at each step from 1.62 to 1.98 V
+VDD vdd 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 20.2u 1.62 40u 1.62 40.2u 1.71 60u 1.71 60.2u 1.80 80u 1.80 80.2u 1.89 100u 1.89 100.2u 1.98 120u 1.98)
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+echo "cal_ibranch_ua = $&cal_ibranch_ua"
+echo "trim_code = $&code"
+
+* run mode from the CAL solution, then the supply steps
+setplot const
+let vrun = vector(5)
+let drive = vector(5)
+let error = vector(5)
+tran 50n 120u
+let i = 0
+foreach tend 40u 60u 80u 100u 120u
+  let window = $tend - 5u
+  meas tran vr avg v(vref) from=$&window to=$tend
+  meas tran vo avg v(out) from=$&window to=$tend
+  meas tran vy avg v(xdut.ty) from=$&window to=$tend
+  meas tran vx avg v(xdut.tx) from=$&window to=$tend
+  let vrun[i] = vr
+  let drive[i] = vo
+  let error[i] = vy - vx
+  let i = i + 1
+end
+let dvref_mv = 1000 * (vecmax(vrun) - vecmin(vrun))
+
+* amplifier gain: OUT follows VDD, paid for by the input error
+let gain_db = 20 * log10(abs((drive[4] - drive[0]) / (error[4] - error[0])))
+echo "dvref_mv = $&dvref_mv"
+echo "gain_db = $&gain_db"
+print vrun error
+.endc
+.end

@@ -1,0 +1,55 @@
+* loop: phase margin of the amplifier loop, Tian's double injection at G
+.include $ROOT/build/tian/ref_analog_tian.spice
+
+VDD vdd 0 {vdd}
+VCAL cal 0 0
+VHOLD hold 0 0
+VT5 trim5 0 {vdd}
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh g gc ref_analog_tian
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* injection: series voltage from the switch side G into the core side GC, shunt current into G
+Vinj gc g dc 0 ac 0
+Iinj 0 g dc 0 ac 0
+
+.control
+set num_threads=1
+option reltol=1e-6 rshunt=1e12
+
+* run-mode operating point at mid-scale code, checked before it is used
+op
+let ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+let error_mv = 1000 * (v(xdut.ty) - v(xdut.tx))
+echo "ibranch_ua = $&ibranch_ua"
+echo "input_error_mv = $&error_mv"
+
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 100meg
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 100meg
+
+* Middlebrook's double-injection return ratio
+let tv = -ac1.v(g) / (ac1.v(g) + 1)
+let ishunt = -i(vinj)
+let ti = (1 - ishunt) / ishunt
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tmag = db(t)
+let tphase = 180 / pi * cph(t)
+let loop_sign = 2 * (real(t[0]) gt 0) - 1
+let gain_lf_db = tmag[0]
+meas ac f_cross when tmag=0 fall=1
+meas ac phase_cross find tphase at=f_cross
+let pm_deg = (180 + phase_cross) * (loop_sign gt 0)
+echo "loop_sign = $&loop_sign"
+echo "loop_gain_lf_db = $&gain_lf_db"
+echo "f_cross_hz = $&f_cross"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,63 @@
+* op_zero: run-mode operating point from zero nodes, trim one code off the null
+.include $ROOT/spice/ref_analog.spice
+
+VDD vdd 0 {vdd}
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+echo "cal_ibranch_ua = $&cal_ibranch_ua"
+echo "trim_code = $&code"
+
+* one code above the null, then from zero nodes straight into run mode
+let word = code + 1
+  let rest = word
+  foreach bit 5 4 3 2 1 0
+    let weight = 2^$bit
+    if rest ge weight
+      alter vt$bit dc = $&supply
+      let rest = rest - weight
+    else
+      alter vt$bit dc = 0
+    end
+  end
+alter vcal dc = 0
+op
+let vref_v = v(vref)
+let ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+let error_mv = 1000 * (v(xdut.ty) - v(xdut.tx))
+echo "vref_v = $&vref_v"
+echo "ibranch_ua = $&ibranch_ua"
+echo "input_error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,59 @@
+* psr: VREF ripple against a 10 kHz supply ripple, loop closed
+.include $ROOT/spice/ref_analog.spice
+
+* the corner supply, 40 mV higher from 40 to 60 us for the gain, then a 10 mV ripple from 80 us
+VDD vdd vrip dc {vdd} pwl(0 {vdd} 40u {vdd} 40.2u {vdd + 0.04} 60u {vdd + 0.04} 60.2u {vdd})
+VRIP vrip 0 dc 0 sin(0 10m 10k 80u)
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+echo "cal_ibranch_ua = $&cal_ibranch_ua"
+echo "trim_code = $&code"
+
+* run mode from the CAL solution
+tran 0.2u 380u
+meas tran vo1 avg v(out) from=35u to=40u
+meas tran vo2 avg v(out) from=55u to=60u
+meas tran vy1 avg v(xdut.ty) from=35u to=40u
+meas tran vx1 avg v(xdut.tx) from=35u to=40u
+meas tran vy2 avg v(xdut.ty) from=55u to=60u
+meas tran vx2 avg v(xdut.tx) from=55u to=60u
+let gain_db = 20 * log10(abs((vo2 - vo1) / ((vy2 - vx2) - (vy1 - vx1))))
+meas tran vref_pp pp v(vref) from=180u to=380u
+meas tran vdd_pp pp v(vdd) from=180u to=380u
+let psr_db = 20 * log10(vdd_pp / vref_pp)
+echo "gain_db = $&gain_db"
+echo "psr_db = $&psr_db"
+.endc
+.end

@@ -1,0 +1,58 @@
+* sensitivity: VREF against a 0.1 % change of the y-side divider ratio
+.include $ROOT/spice/ref_analog.spice
+
+VDD vdd 0 {vdd}
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+* shunt across the y-side lower divider, open until altered
+Rpert xdut.ty 0 1e15
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+echo "cal_ibranch_ua = $&cal_ibranch_ua"
+echo "trim_code = $&code"
+
+* run mode, then with R2b on the y side lowered by 0.29 %, which moves its tap ratio by 0.1 %
+setplot const
+let vrun = vector(2)
+tran 50n 25u
+meas tran vbefore avg v(vref) from=20u to=25u
+let vrun[0] = vbefore
+alter rpert = 64.2meg
+tran 50n 25u
+meas tran vafter avg v(vref) from=20u to=25u
+let vrun[1] = vafter
+let dvref_mv = 1000 * (vrun[1] - vrun[0])
+echo "dvref_mv = $&dvref_mv"
+.endc
+.end

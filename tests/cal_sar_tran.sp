@@ -1,0 +1,83 @@
+* cal_sar on the kit's transistor-level cells, tt, 1.8 V, 27 C (ngspice -b tests/cal_sar_tran.sp from the project root)
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/logic/cal_sar.spice
+
+.temp 27
+
+* The kit's cell netlists carry no junction or wiring capacitance, so the flops' inner
+* nodes are almost floating and runs without cshunt lost and repeated counts. cshunt puts
+* 1 fF from every node to ground in place of those parasitics.
+.option cshunt=1f
+.param supply=1.8 target=40
+
+* supplies
+Vpwr vpwr 0 {supply}
+Vgnd vgnd 0 0
+
+* clock and reset, each through 1 kOhm
+Vclk clk_source 0 PULSE(0 {supply} 250n 5n 5n 495n 1u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 PWL(0 0 2u 0 2.005u {supply})
+Rrst rst_source rst_n 1k
+
+* comparator stand-in
+* cmp is high while the code on trim is below target, so the search ends at target - 1.
+Bcmp cmp_source 0 V = ((v(trim5) > 0.9) * 32 + (v(trim4) > 0.9) * 16 + (v(trim3) > 0.9) * 8
++ + (v(trim2) > 0.9) * 4 + (v(trim1) > 0.9) * 2 + (v(trim0) > 0.9) < target) ? supply : 0
+Rcmp cmp_source cmp 1k
+
+Xlogic vpwr vgnd clk rst_n cmp trim5 trim4 trim3 trim2 trim1 trim0 cal hold cmp_clk done cal_sar
+
+* next-stage loads
+Ctrim5 trim5 0 10f
+Ctrim4 trim4 0 10f
+Ctrim3 trim3 0 10f
+Ctrim2 trim2 0 10f
+Ctrim1 trim1 0 10f
+Ctrim0 trim0 0 10f
+Ccal cal 0 10f
+Chold hold 0 10f
+Ccmp_clk cmp_clk 0 10f
+Cdone done 0 10f
+
+.control
+set num_threads=1
+save v(clk) v(rst_n) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(hold) v(cmp_clk) v(done) i(Vpwr)
+tran 20n 105u
+
+meas tran t_cal_fall when v(cal)=0.9 fall=1
+meas tran t_done when v(done)=0.9 rise=1
+meas tran t_cmp_clk_first when v(cmp_clk)=0.9 rise=1
+meas tran t_cmp_clk_sixth when v(cmp_clk)=0.9 rise=6
+meas tran supply_current avg i(Vpwr) from=45u to=100u
+
+let last = length(time) - 1
+let code = (v(trim5)[last] gt 0.9) * 32 + (v(trim4)[last] gt 0.9) * 16 + (v(trim3)[last] gt 0.9) * 8
++ + (v(trim2)[last] gt 0.9) * 4 + (v(trim1)[last] gt 0.9) * 2 + (v(trim0)[last] gt 0.9)
+let t_cal_fall_us = t_cal_fall * 1e6
+let t_done_us = t_done * 1e6
+let t_cmp_clk_first_us = t_cmp_clk_first * 1e6
+let t_cmp_clk_sixth_us = t_cmp_clk_sixth * 1e6
+let supply_current_ua = -supply_current * 1e6
+print code t_cal_fall_us t_done_us t_cmp_clk_first_us t_cmp_clk_sixth_us supply_current_ua
+
+* Expected figures
+* Rising edge n after the release is at 1.25 + n us. cal falls on edge 40, done rises on
+* edge 100, and cmp_clk rises at the falling edges 0.5 us after edges 24 and 39.
+let expected_code = 39
+let late = 0.01
+let ok = (code eq expected_code)
+let ok = ok and (t_cal_fall_us gt 41.25) and (t_cal_fall_us lt 41.25 + late)
+let ok = ok and (t_done_us gt 101.25) and (t_done_us lt 101.25 + late)
+let ok = ok and (t_cmp_clk_first_us gt 25.75) and (t_cmp_clk_first_us lt 25.75 + late)
+let ok = ok and (t_cmp_clk_sixth_us gt 40.75) and (t_cmp_clk_sixth_us lt 40.75 + late)
+if ok
+  echo cal_sar_tran: PASS
+else
+  echo cal_sar_tran: FAIL
+end
+.endc
+
+.end

@@ -1,0 +1,19 @@
+* Known loop for the loop bench: gm 1 mS into 1 MOhm (poles at 1 kHz and 1 MHz), PM 72.44 deg, second pole at 3 MHz
+* expect pm_deg 72.44 1
+* expect loop_sign 1 0
+* expect loop_gain_lf_db 60 0.5
+.subckt fake_core
+Vty ty 0 0.45
+Vtx tx 0 0.45
+.ends
+XDUT fake_core
+Vref vref 0 0.8
+Gdrv g 0 n2 0 1m
+Rd g 0 2meg
+Cd g 0 159.155p
+Rl gc 0 2meg
+E1 n1 0 gc 0 1
+R2 n1 n2 333.33
+C2 n2 0 159.155p
+Vinj gc g dc 0 ac 0
+Iinj 0 g dc 0 ac 0
