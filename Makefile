@@ -17,7 +17,7 @@ CONFIG := signoff/selfcal_ref.toml
 
 # main job: whole-circuit power-up at tt
 all: netlists logic
-	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05
+	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --samples 0
 
 netlists: $(NETLISTS) build/tian/ref_analog_tian.spice
 

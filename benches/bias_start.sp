@@ -20,7 +20,8 @@ tran 50n $&tstop uic
 let tcheck = tramp + 20u
 meas tran i_check find i(vibp) at=$&tcheck
 meas tran i_final find i(vibp) at=$&tstop
-let err = 100 * abs(i_check - i_final) / i_final
+* a bias that never started counts as 100 % off, however still it sits
+let err = 100 * abs(i_check - i_final) / i_final + 100 * (i_final lt 100n)
 let i_final_ua = i_final * 1e6
 echo "err_pct = $&err"
 echo "ibias_ua = $&i_final_ua"

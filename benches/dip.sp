@@ -21,6 +21,10 @@ CLREF vref 0 200f
 
 Vpar supply_level 0 {vdd}
 
+* The resistor model's behavioural body can give an operating point of gigavolts, so the
+* core's nodes are started near their values.
+.nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+
 .control
 set num_threads=1
 option reltol=1e-5 rshunt=1e12

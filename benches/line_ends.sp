@@ -20,6 +20,10 @@ CLREF vref 0 200f
 
 Vpar supply_level 0 {vdd}
 
+* The resistor model's behavioural body can give an operating point of gigavolts, so the
+* core's nodes are started near their values.
+.nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+
 * 0.4 uA drawn from or fed into the folding node FP stands for about 12 mV of amplifier
 * offset, so the search ends near code 58 (side 1) or code 5 (side 2)
 .param side=1

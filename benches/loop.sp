@@ -17,6 +17,10 @@ XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps
 Vinj gc g dc 0 ac 0
 Iinj 0 g dc 0 ac 0
 
+* The resistor model's behavioural body can give an operating point of gigavolts, so the
+* core's nodes are started near their values.
+.nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+
 .control
 set num_threads=1
 option reltol=1e-6 rshunt=1e12

@@ -12,7 +12,14 @@ RSUP vsup vdd 2
 * reset release 1 us after the ramp, clock at 1 MHz, both from 1 kOhm drivers
 VRST rst_source 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vdd})
 RRST rst_source rst_n 1k
-VCLK clk_source 0 pulse(0 {vdd} {tramp} 5n 5n 495n 1u)
+* The clock's 5 ns edges are written as 0.5 ns pieces, so that each one is a breakpoint:
+* with a plain pulse ngspice crosses an edge in 1.5 ns steps, the clock buffer switches
+* inside one step, and the flops lose or repeat counts.
+VCLK clk_source 0 pwl(0 0 {tramp + 250n} 0
++ {tramp + 250.5n} {vdd * 0.1} {tramp + 251n} {vdd * 0.2} {tramp + 251.5n} {vdd * 0.3} {tramp + 252n} {vdd * 0.4} {tramp + 252.5n} {vdd * 0.5} {tramp + 253n} {vdd * 0.6} {tramp + 253.5n} {vdd * 0.7} {tramp + 254n} {vdd * 0.8} {tramp + 254.5n} {vdd * 0.9} {tramp + 255n} {vdd * 1.0}
++ {tramp + 750n} {vdd}
++ {tramp + 750.5n} {vdd * 0.9} {tramp + 751n} {vdd * 0.8} {tramp + 751.5n} {vdd * 0.7} {tramp + 752n} {vdd * 0.6} {tramp + 752.5n} {vdd * 0.5} {tramp + 753n} {vdd * 0.4} {tramp + 753.5n} {vdd * 0.3} {tramp + 754n} {vdd * 0.2} {tramp + 754.5n} {vdd * 0.1} {tramp + 755n} {vdd * 0.0}
++ {tramp + 1250n} 0) r={tramp + 250n}
 RCLK clk_source clk 1k
 
 XDUT vdd 0 clk rst_n vref done trim5 trim4 trim3 trim2 trim1 trim0 selfcal_ref
@@ -32,6 +39,10 @@ Vpar release_time 0 {trelease}
 
 .control
 set num_threads=1
+
+* The cells' flops counted wrong at reltol 1e-4 (DONE four clocks early in the logic's own
+* run), and ran clean at ngspice's default of 1e-3 with KLU, so this bench uses that.
+option reltol=1e-3 klu
 let trel = @vpar[dc]
 let tsettle = trel + 100u
 let tstop = trel + 125u

@@ -103,3 +103,43 @@ Comparator
   60 mV; dummy devices on CKB (W = 0.6 um) cancel it. pfet_01v8 at L = 0.15 um leaked
   1.45 uA at ff, 125 C; every regular pfet is L = 0.35 um. At ss, -40 C, 1.62 V the input
   pair works up to a common mode of 1.25 V, not 1.45 V.
+
+Comparator clock gate without reset
+  The kit's clock-gate latch has no reset. Clocked through a plain inverter, CMPCLK was
+  unknown at power-up without a clock, and stayed high when RST_N fell during a compare
+  clock. Fix: a nor2b of the clock and RST_N clocks the gate, which keeps its latch
+  transparent and CMPCLK low throughout reset.
+
+Slow clock edges into the logic
+  The bench's 5 ns clock edges are past the 1.5 ns input transition of the cells' Liberty
+  data, so a clkbuf_4 drives every clock pin.
+
+Flops losing counts in ngspice
+  With a plain pulse source, ngspice crossed each 5 ns clock edge in 1.5 ns steps, the
+  clock buffer and the flops switched inside one step, and flops took falling edges or
+  lost counts; the result changed with the step size. Gear integration and tighter
+  tolerances did not help. Fix: the benches write each clock edge as ten 0.5 ns pieces of
+  a repeating PWL, so that every piece is a breakpoint.
+
+Start-up circuit against the DAC's end codes
+  With no offset to cancel, the dac bench's code 0 moves VREF by about -180 mV and the
+  core current down to about 78 % of normal. With the first release point at 0.8 of the
+  held-gate copy, the start-up circuit engaged there and the loop relaxed back and forth.
+  Fix: the release point is 0.75 of the held-gate copy, which is still above VEB/R2 at
+  -40 C.
+
+Bias start-up device in a bad model bin
+  The weak pull-up of the bias start-up, pfet_01v8 W = 0.42 um, L = 20 um, stopped the
+  simulation at ss and 110 C ("Pclm is not positive"). Fix: W = 0.5 um, L = 16 um, which
+  was run at ss, tt and ff from -40 to 125 C without the error.
+
+False operating points
+  An operating point at ff_hot put a node inside R1 at -1.2e10 V, and the dac bench then
+  read 2.2 V at the amplifier inputs. Fix: the DC benches give the core's nodes a
+  ``.nodeset`` near their normal values.
+
+Core source mismatch
+  The 30-sample run gave 8.40 mV of VREF sigma with lvt W = 8 um, L = 8 um source units at
+  about 0.12 V of overdrive, because the branch currents differed by about 0.9 %. Fix, the
+  second attempt: units of W = 5 um, L = 18 um at about 0.4 V of overdrive, 360 um2 a
+  branch, which gave 5.48 mV on the same 30 samples.

@@ -1,11 +1,10 @@
-// Power-up offset calibration for the reference's error amplifier. After rst_n is
-// released through a two-flop synchroniser we wait 20 clocks for the bias, then run a
-// 6-bit successive-approximation search on trim, MSB first and three clocks a bit: load
-// the trial with OUT held at GH, release OUT for two clocks, fire the comparator in the
-// low half of the second and take cmp on the next rising edge. A bit is kept when cmp = 1,
-// because OUT above GH means the code is still too small (a larger code lowers OUT).
-// After the last bit, cal and hold fall with the code frozen, and done rises 60 clocks
-// later, once the closed loop has settled.
+// Power-up offset calibration for the reference's error amplifier. After rst_n is released
+// and synchronised we wait 20 clocks for the bias, then search the 6-bit trim MSB first in
+// three clocks a bit, which load the trial with OUT held at GH, release OUT for two clocks
+// and fire the comparator in the low half of the last, with cmp taken on the next rising edge.
+// A bit is kept when cmp = 1, because OUT above GH means the code is still too small (a
+// larger code lowers OUT). After the last bit cal and hold fall with the code frozen, and
+// done rises 60 clocks later.
 
 module cal_sar (
     input  logic clk,
@@ -46,9 +45,8 @@ module cal_sar (
     logic        clock;
 
     // clock buffer
-    // clk arrives with slow edges (5 ns in the bench), past the cells' 1.5 ns transition
-    // limit. Fed directly to the flops, the counter lost counts in the transistor run, so
-    // one kit buffer sharpens the edge for every clock pin.
+    // clk arrives with slow edges (5 ns in the bench), past the 1.5 ns input transition
+    // limit in the cells' Liberty data, so one kit buffer drives every clock pin.
     sky130_fd_sc_hd__clkbuf_4 clock_buffer (
         .A(clk),
         .X(clock)

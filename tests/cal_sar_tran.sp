@@ -6,10 +6,9 @@
 
 .temp 27
 
-* The kit's cell netlists carry no junction or wiring capacitance, so the flops' inner
-* nodes are almost floating and runs without cshunt lost and repeated counts. cshunt puts
-* 1 fF from every node to ground in place of those parasitics.
-.option cshunt=1f
+* KLU is faster here than the default sparse solver
+.option klu
+
 .param supply=1.8 target=40
 
 * supplies
@@ -17,7 +16,14 @@ Vpwr vpwr 0 {supply}
 Vgnd vgnd 0 0
 
 * clock and reset, each through 1 kOhm
-Vclk clk_source 0 PULSE(0 {supply} 250n 5n 5n 495n 1u)
+* The 5 ns clock edges are written as 0.5 ns pieces, so that each corner is a breakpoint.
+* With a plain PULSE, ngspice crossed the ramp in 1.5 ns steps while the clock buffer
+* switched inside one step, and the flops lost or repeated counts.
+Vclk clk_source 0 PWL(0 0 250n 0
++ 250.5n {supply*0.1} 251n {supply*0.2} 251.5n {supply*0.3} 252n {supply*0.4} 252.5n {supply*0.5} 253n {supply*0.6} 253.5n {supply*0.7} 254n {supply*0.8} 254.5n {supply*0.9} 255n {supply*1}
++ 750n {supply}
++ 750.5n {supply*0.9} 751n {supply*0.8} 751.5n {supply*0.7} 752n {supply*0.6} 752.5n {supply*0.5} 753n {supply*0.4} 753.5n {supply*0.3} 754n {supply*0.2} 754.5n {supply*0.1} 755n {supply*0}
++ 1250n 0) r=250n
 Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 0 2u 0 2.005u {supply})
 Rrst rst_source rst_n 1k

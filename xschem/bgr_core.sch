@@ -12,7 +12,7 @@ C {iopin.sym} -600 120 0 0 {name=p_PC lab=PC}
 C {iopin.sym} -600 160 0 0 {name=p_TX lab=TX}
 C {iopin.sym} -600 200 0 0 {name=p_TY lab=TY}
 C {iopin.sym} -600 240 0 0 {name=p_VREF lab=VREF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1_1 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1_1 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 30 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M1_2 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 30 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M1_2 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -29,8 +29,8 @@ C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=G}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 350 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=M1_3 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 350 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=M1_3 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 660 30 0 0 {name=l9 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=G}
 C {lab_pin.sym} 660 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 670 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=M1_4 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 670 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=M1_4 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=G}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 990 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M2_1 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 990 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M2_1 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -56,8 +56,8 @@ C {lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 1310 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M2_2 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 1310 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M2_2 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -65,8 +65,8 @@ C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 1630 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=M2_3 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 1630 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=M2_3 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -74,8 +74,8 @@ C {lab_pin.sym} 1940 30 0 0 {name=l25 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1940 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 1950 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=M2_4 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 1950 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=M2_4 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 2260 30 0 0 {name=l29 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2260 -30 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 2270 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M3_1 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 2270 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M3_1 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=s3}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 30 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 260 0 0 {name=M3_2 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 30 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 260 0 0 {name=M3_2 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 340 290 0 0 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 300 260 0 0 {name=l38 sig_type=std_logic lab=G}
 C {lab_pin.sym} 340 230 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 260 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 350 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 260 0 0 {name=M3_3 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 350 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 260 0 0 {name=M3_3 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 660 290 0 0 {name=l41 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=G}
 C {lab_pin.sym} 660 230 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 670 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=M3_4 L=8 W=8 nf=1 mult=1
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 670 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=M3_4 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 980 290 0 0 {name=l45 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=G}
 C {lab_pin.sym} 980 230 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching} 990 300 0 0 0.16 0.16 {}
+T {lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches} 990 300 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 260 0 0 {name=M1C L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1900 260 0 0 {name=l58 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1940 230 0 0 {name=l59 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1940 260 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {W8 L1: as M1C} 1950 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 260 0 0 {name=M4 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 260 0 0 {name=M4 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 300 520 0 0 {name=l70 sig_type=std_logic lab=pcn}
 C {lab_pin.sym} 340 550 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 520 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {W2 L4 mirror of MN1} 350 560 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 520 0 0 {name=MPC L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 520 0 0 {name=MPC L=8 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 660 550 0 0 {name=l73 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 620 520 0 0 {name=l74 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 660 490 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 520 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {lvt W2 L8 diode: twice the source Vov, so M1 to M3 keep about 0.25 V} 670 560 0 0 0.16 0.16 {}
+T {lvt W1.2 L8 diode: 0.13 V more overdrive than the sources, so they keep about 0.5 V} 670 560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pnp_05v5.sym} 960 520 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 520 0 0 {name=l78 sig_type=std_logic lab=VSS}

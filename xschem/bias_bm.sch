@@ -466,7 +466,7 @@ C {lab_pin.sym} 940 2080 0 0 {name=l231 sig_type=std_logic lab=A}
 C {lab_pin.sym} 980 2050 0 0 {name=l232 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 2080 0 0 {name=l233 sig_type=std_logic lab=VDD}
 T {trickle of about 60 nA from the beta multiplier, starts the loop} 990 2120 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2080 0 0 {name=MRG_1 L=18 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2080 0 0 {name=MRG_1 L=18 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -474,8 +474,8 @@ C {lab_pin.sym} 1300 2110 0 0 {name=l234 sig_type=std_logic lab=RG}
 C {lab_pin.sym} 1260 2080 0 0 {name=l235 sig_type=std_logic lab=GH}
 C {lab_pin.sym} 1300 2050 0 0 {name=l236 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 2080 0 0 {name=l237 sig_type=std_logic lab=VDD}
-T {two L18 in series, L36 in all: about 0.22 of the core unit current} 1310 2120 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2080 0 0 {name=MRG_2 L=18 W=8 nf=1 mult=1
+T {W2.2, two L18 in series: about 0.22 of the core unit current} 1310 2120 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2080 0 0 {name=MRG_2 L=18 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -529,7 +529,7 @@ C {lab_pin.sym} 620 2340 0 0 {name=l259 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 660 2370 0 0 {name=l260 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 2340 0 0 {name=l261 sig_type=std_logic lab=VSS}
 T {W4 L4 mirror into the replica} 670 2380 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2340 0 0 {name=MGH_1 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2340 0 0 {name=MGH_1 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -538,7 +538,7 @@ C {lab_pin.sym} 940 2340 0 0 {name=l263 sig_type=std_logic lab=GH}
 C {lab_pin.sym} 980 2310 0 0 {name=l264 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 2340 0 0 {name=l265 sig_type=std_logic lab=VDD}
 T {replica of a core source unit} 990 2380 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2340 0 0 {name=MGH_2 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2340 0 0 {name=MGH_2 L=18 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -9,7 +9,7 @@ C {iopin.sym} -600 0 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p_VSS lab=VSS}
 C {iopin.sym} -600 80 0 0 {name=p_G lab=G}
 C {iopin.sym} -600 120 0 0 {name=p_GH lab=GH}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MS L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MS L=18 W=1.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -17,8 +17,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {lvt W2 L8: 1/16 of a core branch} 30 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MR L=10.7 W=2 nf=1 mult=1
+T {lvt W1.25 L18: 1/16 of a core branch} 30 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MR L=18 W=0.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=GH}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {lvt W2 L10.7: 0.75 of MS at the same gate, sets the release point above VEB/R2 cold} 350 40 0 0 0.16 0.16 {}
+T {lvt W0.94 L18: 0.75 of MS at the same gate, sets the release point above VEB/R2 cold} 350 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNR L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,8 +4,8 @@ port VDD VSS G PC TX TY VREF
 # M1 M2 M3 sources, four units each
 foreach branch {1 2 3} drain {s1 s2 s3} {
     for {set u 1} {$u <= 4} {incr u} {
-        mos pfet_01v8_lvt M${branch}_$u 8 8 $drain G VDD VDD \
-            "lvt W8 L8 unit, 4 a branch: Vov about 0.12 V, 256 um2 a branch for matching"
+        mos pfet_01v8_lvt M${branch}_$u 5 18 $drain G VDD VDD \
+            "lvt W5 L18 unit, 4 a branch: Vov about 0.4 V and 360 um2 a branch, for 0.13 % between branches"
     }
 }
 
@@ -15,10 +15,10 @@ mos pfet_01v8_lvt M2C 8 1 y PC s2 VDD "W8 L1: as M1C"
 mos pfet_01v8_lvt M3C 8 1 VREF PC s3 VDD "W8 L1: as M1C"
 
 # cascode bias, tracks VDD
-mos pfet_01v8_lvt M4 8 8 pcn G VDD VDD "one source unit: a quarter of the branch current"
+mos pfet_01v8_lvt M4 5 18 pcn G VDD VDD "one source unit: a quarter of the branch current"
 mos nfet_01v8 MN1 2 4 pcn pcn VSS VSS "W2 L4 diode"
 mos nfet_01v8 MN2 2 4 PC pcn VSS VSS "W2 L4 mirror of MN1"
-mos pfet_01v8_lvt MPC 2 8 PC PC VDD VDD "lvt W2 L8 diode: twice the source Vov, so M1 to M3 keep about 0.25 V"
+mos pfet_01v8_lvt MPC 1.2 8 PC PC VDD VDD "lvt W1.2 L8 diode: 0.13 V more overdrive than the sources, so they keep about 0.5 V"
 
 # bipolars, Q2 as eight separate units
 pnp Q1 VSS VSS x "one unit"

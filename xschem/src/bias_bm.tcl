@@ -30,8 +30,8 @@ chain RE_ 30 F VSS "RE: 30 units, 424 kOhm for 1.65 uA"
 mos pfet_01v8_lvt MTR 0.5 2 D5 A VDD VDD "trickle of about 60 nA from the beta multiplier, starts the loop"
 
 # reference current to the DAC, from the held gate
-mos pfet_01v8_lvt MRG_1 8 18 RG GH VDD VDD "two L18 in series, L36 in all: about 0.22 of the core unit current"
-mos pfet_01v8_lvt MRG_2 8 18 IREF GH RG VDD "upper half of the L36 stack, the kit has no lvt above L20"
+mos pfet_01v8_lvt MRG_1 2.2 18 RG GH VDD VDD "W2.2, two L18 in series: about 0.22 of the core unit current"
+mos pfet_01v8_lvt MRG_2 2.2 18 IREF GH RG VDD "upper half of the L36 stack, the kit has no lvt above L20"
 
 # held gate for the core, same mix
 mos pfet_01v8_lvt MGP_1 10 2 SUM A VDD VDD "PTAT part, a copy of an MA unit"
@@ -39,8 +39,8 @@ mos pfet_01v8_lvt MGP_2 10 2 SUM A VDD VDD "PTAT part, a copy of an MA unit"
 mos pfet_01v8_lvt MGV 8 2 SUM P2 VDD VDD "CTAT part, half of the loop current"
 mos nfet_01v8 MNS 4 4 SUM SUM VSS VSS "W4 L4 diode"
 mos nfet_01v8 MNG 4 4 GH SUM VSS VSS "W4 L4 mirror into the replica"
-mos pfet_01v8_lvt MGH_1 8 8 GH GH VDD VDD "replica of a core source unit"
-mos pfet_01v8_lvt MGH_2 8 8 GH GH VDD VDD "replica of a core source unit"
+mos pfet_01v8_lvt MGH_1 5 18 GH GH VDD VDD "replica of a core source unit"
+mos pfet_01v8_lvt MGH_2 5 18 GH GH VDD VDD "replica of a core source unit"
 
 wire CW1 GH 20f
 wire CW2 IREF 10f

@@ -2,8 +2,8 @@
 port VDD VSS G GH
 
 # current compare, core copy against 0.8 of the held-gate copy
-mos pfet_01v8_lvt MS 2 8 sense G VDD VDD "lvt W2 L8: 1/16 of a core branch"
-mos pfet_01v8_lvt MR 2 10.7 ref GH VDD VDD "lvt W2 L10.7: 0.75 of MS at the same gate, sets the release point above VEB/R2 cold"
+mos pfet_01v8_lvt MS 1.25 18 sense G VDD VDD "lvt W1.25 L18: 1/16 of a core branch"
+mos pfet_01v8_lvt MR 0.94 18 ref GH VDD VDD "lvt W0.94 L18: 0.75 of MS at the same gate, sets the release point above VEB/R2 cold"
 mos nfet_01v8 MNR 1 4 ref ref VSS VSS "W1 L4 diode"
 mos nfet_01v8 MNS 1 4 sense ref VSS VSS "W1 L4 mirror of MNR"
 
