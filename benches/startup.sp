@@ -40,13 +40,10 @@ Vpar release_time 0 {trelease}
 .control
 set num_threads=1
 
-* The cells' flops counted wrong at reltol 1e-4 (DONE four clocks early in the logic's own
-* run), and ran clean at ngspice's default of 1e-3 with KLU, so this bench uses that.
-option reltol=1e-3 klu
 let trel = @vpar[dc]
 let tsettle = trel + 100u
-let tstop = trel + 125u
-let tidd = trel + 110u
+let tstop = trel + 150u
+let tidd = trel + 130u
 save v(vref) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(xdut.xref.tx) v(xdut.xref.ty) v(xdut.cal) v(vdd)
 tran 100n $&tstop 0 250n
 

@@ -58,7 +58,11 @@ module cal_sar (
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign reset_n_sync = reset_sync[1];
+    // The synchronised reset fans out to every flop, so a kit buffer drives it.
+    sky130_fd_sc_hd__buf_4 reset_buffer (
+        .A(reset_sync[1]),
+        .X(reset_n_sync)
+    );
 
     // search sequencer
     always_ff @(posedge clock or negedge reset_n_sync) begin
