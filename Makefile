@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
-        res-unit sensitivity clean
+        res-unit sensitivity mismatch-devices check-blocks clean
 
 # main job: whole-circuit power-up at tt
 all: netlists logic
@@ -60,6 +60,14 @@ res-unit:
 
 sensitivity: netlists
 	signoff sim $(CONFIG) sensitivity --corner tt
+
+mismatch-devices:
+	signoff sim $(CONFIG) mismatch_devices --corner tt --samples 30
+
+# the amplifier's and the comparator's own benches, at tt
+check-blocks: netlists
+	cd benches && ngspice -b ea_fc_check.sp | grep -E '^[a-z_]+ = '
+	cd benches && ngspice -b cmp_sa_check.sp | grep -E '^[a-z_]+ = '
 
 clean:
 	rm -rf build

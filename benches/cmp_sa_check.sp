@@ -1,8 +1,8 @@
 * cmp_sa check: decisions, resolution time, supply current and kickback
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /tmp/h_cmp/net/cmp_sa.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/cmp_sa.spice
 .temp 27
 .param vsup=1.8
 

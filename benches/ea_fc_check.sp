@@ -1,7 +1,7 @@
 ea_fc check: open-loop gain, gm, supply current, unity-gain frequency and trim sensitivity
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/h_amp/net/ea_fc.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/ea_fc.spice
 
 * corner
 * vtarget is the gate voltage the core needs at this corner (0.55 to 0.7 V at

@@ -38,7 +38,7 @@ Findings of the plan's review
        ``benches/tian_copy.tcl``).
      - ``loop`` (row ``phase_margin``); known-answer cases with margins of 51.90 and 72.44
        degrees. The transient step against the AC margin is not built yet.
-     - 77.8 / 74.0 / 73.2 degrees at tt / ss_cold / ff_hot (sim). Known answers 51.90 and
+     - 83.0 / 81.7 / 84.3 degrees at tt / ss_cold / ff_hot (run). Known answers 51.90 and
        72.42 degrees (own). Step comparison open (``signoff/pending``).
    * - 3
      - At 1 MHz the comparator fired on the edge that loads the next trial, and OUT needs
@@ -48,8 +48,10 @@ Findings of the plan's review
        in the low half of the next clock, CMP taken on the rising edge after.
      - ``function_tt`` on the whole circuit; the on-chip code against the DC-search code on
        30 samples is a recorded target that is not built yet.
-     - See the README results table for the whole-circuit run. The 30-sample comparison is
-       open (``signoff/pending``).
+     - Open: in 10 of 11 whole-circuit runs the logic's state machine did not finish (a
+       simulator accuracy problem, ``signoff/pending``); the run that calibrated (ss_cold,
+       1 us ramp) left 0.18 mV at the inputs with code 31 (run). The 30-sample comparison is
+       open.
    * - 4
      - The sigma budget left out tap-ratio mismatch, M1 against M2, and the offset gain of
        about 12.
@@ -67,8 +69,8 @@ Findings of the plan's review
      - Gain at least 72 dB at ff, 125 C, 1.62 V; the source gates and the 3.9 pF
        compensation MIM are returned to VDD, and PC follows VDD.
      - ``line`` and ``psr`` print the amplifier's gain beside their figures.
-     - Line 0.14 mV at every corner and both temperature ends, gain 90 dB; rejection 54.7 /
-       53.6 / 55.0 dB at tt / ss_cold / ff_hot with 88 to 90 dB of gain (sim).
+     - Line 0.13 to 0.42 mV at every corner and both temperature ends; rejection 46.5 to
+       52.1 dB (run), with 88 to 90 dB of amplifier gain printed beside them (sim).
    * - 6
      - A 12 mV trim at 27 C swept to 125 C tilts VREF by up to 11 mV if the DAC step
        does not track gm.
@@ -77,8 +79,9 @@ Findings of the plan's review
        VEB/R current; the beta multiplier's transistor is the input device's unit.
      - ``dac`` at each corner's temperature; drift on 30 samples plus one large-offset
        sample is a recorded target that is not built yet.
-     - Step 0.438 / 0.395 / 0.482 mV, range 27.4 / 24.7 / 29.9 mV at tt / ss_cold / ff_hot
-       (sim). The 30-sample drift run is open (``signoff/pending``).
+     - Step 0.449 / 0.387 mV, range 28.0 / 24.1 mV at tt / ss_cold (run); at ff_hot codes 0
+       and 1 do not settle and the rows miss (``signoff/pending``). Drift 26 to 31 ppm/C at
+       the corners (run). The 30-sample drift run is open.
    * - 7
      - After a supply dip without reset the zero-current state is self-consistent, and DC
        benches can converge on it.
@@ -90,15 +93,15 @@ Findings of the plan's review
        ``dip_recovery_high``.
      - From zero nodes with the trim one code off the null: VREF 0.806 V, 4.39 uA a branch,
        0.21 mV at the inputs at ss_cold (sim ``op_zero``). After dips to 1.2 V and 0.4 V
-       (tt) VREF returns to 0.796 to 0.809 V at every corner (sim ``dip``).
+       (tt) VREF returns to 0.797 to 0.809 V at every corner (run).
    * - 8
      - A 1 us ramp at ss_cold with release 0.5 us later starts the search on a moving bias.
      - serious
      - The logic waits 20 clocks after the synchroniser; the startup bench releases RST_N
        1 us after the ramp.
      - ``startup`` and ``function`` at every corner with both ramps; ``bias_startup``.
-     - Bias within 0.0013 % 20 us after either ramp at every corner (sim ``bias_start``).
-       Whole-circuit results are in the README table.
+     - Bias within 0.012 % 20 us after either ramp at every corner (run). The
+       whole-circuit rows are open, see finding 3.
    * - 9
      - Steering a unit from FP to FN changes the differential current by twice the unit.
      - minor
@@ -127,8 +130,7 @@ Cases of the second reading
        held-gate current, so it lets go at about 3.2 uA, above VEB/R2 (2.9 uA at -40 C).
      - ``dip`` at every corner, one code either side of the null and dips of 0.6 V and
        1.4 V below the supply (rows ``dip_recovery_low`` and ``dip_recovery_high``).
-     - VREF 0.796 to 0.806 V after every dip at ss_cold, 0.799 to 0.809 V at tt and
-       ff_hot (sim).
+     - VREF 0.797 to 0.809 V after every dip at every corner (run).
    * - 11
      - Line and supply rejection were never run on a part that needs a trim near an end
        of the range, and the DAC step's change over supply had no budget.
@@ -137,7 +139,7 @@ Cases of the second reading
        cascoded, so a 12 mV trim moves by about 1.1 mV over the supply range.
      - ``line_ends`` (row ``line_trimmed``) draws 0.4 uA out of or into FP, so the search
        ends near code 58 or code 5, then sweeps the supply.
-     - 8.4 to 17.2 mV against 4 mV at every corner (sim). Open in ``signoff/pending``.
+     - 7.8 to 17.0 mV against 4 mV at every corner (run). Open in ``signoff/pending``.
    * - 12
      - DONE rose with CAL falling, 40 us after release, while VREF could still be
        several percent off.
@@ -145,5 +147,7 @@ Cases of the second reading
      - DONE rises 60 clocks after CAL falls; the datasheet says DONE means VREF is within
        0.5 % of its final value.
      - ``startup`` prints ``done_error_pct`` (row ``done_valid``) at every corner and both
-       ramps.
-     - See the README results table.
+       ramps; the logic's own Icarus test checks DONE 60 clocks after CAL.
+     - Icarus: 10967 checks pass on the RTL and the netlist (own). The logic's own
+       transistor run gives DONE at 101.25 us with trtol=1. In the whole circuit, 0.0001 %
+       at DONE in the one run that calibrated (run); the row is open with the startup row.

@@ -48,8 +48,40 @@ conversions on DONE.
 
 ## Results
 
-The table is signoff's `spec/table.md` from `signoff run signoff/selfcal_ref.toml`, with
-every analog block on the schematic (no layout is drawn yet). RESULTS_TABLE
+The table is signoff's `spec/table.md` from one `signoff run signoff/selfcal_ref.toml` (via
+`make test`) on this commit's circuit, with every analog block on the schematic, because
+no layout is drawn yet. "Not measured" means the run gave no figure: the whole-circuit
+power-up rows, because the logic's state machine did not finish in 10 of its 11
+transistor-level runs (see `signoff/pending`), and the rows whose parts are not built.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 30.794 | ppm/C | ff_hot | 26.401 | 30.794 | met on the schematic |
+| VREF box drift after calibration, stretch goal | at most 40 | 30.794 | ppm/C | ff_hot | 26.401 | 30.794 | met on the schematic (stretch) |
+| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 5.4813 | mV | tt, sigma of 30 samples | 5.4813 | 5.4813 | missed on the schematic |
+| VREF sigma after calibration, stretch goal | at most 2.5 | 5.4813 | mV | tt, sigma of 30 samples | 5.4813 | 5.4813 | missed on the schematic (stretch) |
+| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.8533 | mV | tt, sigma of 30 samples | 1.8533 | 1.8533 | measured on the schematic (stretch) |
+| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.13085 | mV | tt, sigma of 30 samples | 0.13085 | 0.13085 | measured on the schematic (stretch) |
+| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.4227 | mV | ff_hot temp=125 | 0.1271 | 0.4227 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.515 | dB | ff_hot vdd=1.62 | 46.515 | 52.137 | met on the schematic |
+| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 |  | % |  |  |  | not measured |
+| phase margin of the amplifier loop through the core | at least 55 | 81.696 | deg | ss_cold | 81.696 | 84.297 | met on the schematic |
+| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 |  | uA |  |  |  | not measured |
+| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 23.391 | mV | ff_hot | 23.391 | 27.951 | missed on the schematic |
+| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 53.881 | mV | ff_hot | 0.3866 | 53.881 | missed on the schematic |
+| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 |  | mV |  |  |  | not measured |
+| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 |  | V |  |  |  | not measured |
+| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.011451 | % | ss_cold tramp=1e-06 | 0 | 0.011451 | met on the schematic |
+| real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
+| self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 17.001 | mV | ss_cold side=1 temp=-40 | 7.7993 | 17.001 | missed on the schematic |
+| VREF within 0.5 % of its final value when DONE rises | at most 0.5 |  | % |  |  |  | not measured |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.7965 | V | ss_cold | 0.7965 | 0.79842 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80903 | V | tt | 0.80564 | 0.80903 | met on the schematic |
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints. The design review and its results are in
@@ -69,4 +101,6 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
-everything from source and runs `make test`. CPU_TIME_NOTE
+everything from source and runs `make test`. One whole-circuit transient at tt (50 us ramp,
+201 us simulated) took 14.4 minutes with eight such runs in parallel on 8 cores, and the
+whole sign-off run took 31 minutes on 8 cores.
