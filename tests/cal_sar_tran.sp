@@ -6,8 +6,9 @@
 
 .temp 27
 
-* KLU is faster here than the default sparse solver
-.option klu
+* KLU is faster here than the default sparse solver. With the default trtol of 7 and
+* reltol 1e-4 the counter gained four counts; trtol 1 keeps the flops exact.
+.option klu reltol=1e-4 trtol=1
 
 .param supply=1.8 target=40
 
@@ -74,11 +75,10 @@ print code t_cal_fall_us t_done_us t_cmp_clk_first_us t_cmp_clk_sixth_us supply_
 * edge 100, and cmp_clk rises at the falling edges 0.5 us after edges 24 and 39.
 let expected_code = 39
 let late = 0.01
-let ok = (code eq expected_code)
-let ok = ok and (t_cal_fall_us gt 41.25) and (t_cal_fall_us lt 41.25 + late)
-let ok = ok and (t_done_us gt 101.25) and (t_done_us lt 101.25 + late)
-let ok = ok and (t_cmp_clk_first_us gt 25.75) and (t_cmp_clk_first_us lt 25.75 + late)
-let ok = ok and (t_cmp_clk_sixth_us gt 40.75) and (t_cmp_clk_sixth_us lt 40.75 + late)
+
+* One expression, so that a failed measure leaves ok at 0 instead of passing
+let ok = 0
+let ok = (code eq expected_code) and (t_cal_fall_us gt 41.25) and (t_cal_fall_us lt 41.25 + late) and (t_done_us gt 101.25) and (t_done_us lt 101.25 + late) and (t_cmp_clk_first_us gt 25.75) and (t_cmp_clk_first_us lt 25.75 + late) and (t_cmp_clk_sixth_us gt 40.75) and (t_cmp_clk_sixth_us lt 40.75 + late)
 if ok
   echo cal_sar_tran: PASS
 else
