@@ -144,10 +144,64 @@ Cases of the second reading
      - DONE rose with CAL falling, 40 us after release, while VREF could still be
        several percent off.
      - serious
-     - DONE rises 60 clocks after CAL falls; the datasheet says DONE means VREF is within
-       0.5 % of its final value.
+     - DONE rises 16 clocks after CAL falls (60 in the first logic); the README says DONE
+       means VREF is within 0.5 % of its final value.
      - ``startup`` prints ``done_error_pct`` (row ``done_valid``) at every corner and both
-       ramps; the logic's own Icarus test checks DONE 60 clocks after CAL.
-     - Icarus: 10967 checks pass on the RTL and the netlist (own). The logic's own
-       transistor run gives DONE at 101.25 us with trtol=1. In the whole circuit, 0.0001 %
-       at DONE in the one run that calibrated (run); the row is open with the startup row.
+       ramps; the logic's own Icarus test checks DONE 16 clocks after CAL.
+     - VREF within 0.1 % 2.8 to 4.2 us after CAL in the whole-circuit trials of
+       ``doc/design_notes.rst``; the sign-off figures are in the README's table.
+
+Findings of the first circuit's review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 13
+     - Ten of the eleven whole-circuit runs stopped with CAL still high or ended at code 0,
+       and one run cost about 20 CPU-minutes.
+     - fatal
+     - Three bench faults, each found by a run (``doc/design_notes.rst``): the operating
+       point at a 0 V supply was false (now ``uic``), a long quiet step into a clock edge
+       made flops lose counts (now a corner 20 ns before each edge), and a 250 ns step cap
+       let the run jump to a false solution (now 100 ns). The logic is smaller (87 cells,
+       17 flops) and stops its own clock after DONE.
+     - ``startup`` (rows ``startup``, ``function``, ``function_tt``, ``supply_current``,
+       ``done_valid``) prints ``cpu_s`` from every run; the logic's transistor run
+       ``make test-logic-spice`` at tt, ss_cold and ff_hot.
+     - Trials: code 31, CAL at 39.25 us and DONE at 55.25 us at tt, ss_cold and ff_hot,
+       620 to 675 CPU-s; ``test-logic-spice`` passes at the three corners (217 to 227
+       CPU-s). Sign-off figures in the README's table.
+   * - 14
+     - During reset and the settle wait the code was 0 and HOLD preset OUT onto GH, so the
+       amplifier drove its full unbalance into the held gate: VREF 0.605 V at tt and
+       0.547 V at ss_cold while held.
+     - serious
+     - The code rests at mid-scale through reset and the settle wait. Not fixed yet: GH
+       still gives the core less than its run current, so the held VREF stays low.
+     - Read from the whole-circuit trials' waveforms (VREF between release and the
+       search).
+     - Held VREF 0.744 V (tt), 0.666 V (ss_cold), 0.803 V (ff_hot) in trials X_tt, X_ss and
+       X_ff. Open in ``signoff/pending`` (``review-held-vref``).
+   * - 15
+     - At ss_cold the core's sources keep 0.27 V against a saturation voltage of 0.25 V, so
+       the branch ratio follows the cascodes' threshold mismatch.
+     - serious
+     - Not fixed yet; it goes with the mismatch budget and the third sizing of the core.
+     - None yet.
+     - Open in ``signoff/pending`` (``review-source-headroom``).
+   * - 16
+     - A DAC unit of W1 L16 at about 7 nA mismatches by about 2.4 %, so the step at the 31
+       to 32 transition has a sigma near 19 % of a step, which the dac rows, run without
+       mismatch, do not see; at ss_cold ``line_ends`` drives the code to 0 and 63.
+     - serious
+     - Not fixed yet.
+     - None yet.
+     - Open in ``signoff/pending`` (``review-dac-mismatch``).

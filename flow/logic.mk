@@ -40,10 +40,38 @@ test-logic: $(LOGIC_BUILD)/cal_sar_tb_rtl.vvp $(LOGIC_BUILD)/cal_sar_tb_netlist.
 	done; \
 	exit $$status
 
-# Transistor-level run of about 105 us, a few minutes of CPU
-test-logic-spice: $(LOGIC_BUILD)/cal_sar.spice tests/cal_sar_tran.sp
-	ngspice -b tests/cal_sar_tran.sp > $(LOGIC_BUILD)/cal_sar_tran.log 2>&1 \
-	    || { tail -20 $(LOGIC_BUILD)/cal_sar_tran.log; exit 1; }
-	@grep -E '^(code|t_[a-z_]+_us|supply_current_ua|Total CPU time.*) ' $(LOGIC_BUILD)/cal_sar_tran.log || true
-	@grep -q '^cal_sar_tran: PASS' $(LOGIC_BUILD)/cal_sar_tran.log \
-	    && echo "PASS test-logic-spice" || { echo "FAIL test-logic-spice"; exit 1; }
+# Transistor-level run of 65 us at three corners, a few CPU-minutes each: one deck a
+# corner states the kit's corner, temperature, supply and netlist, then the common body.
+LOGIC_SPICE_CORNERS = tt ss_cold ff_hot
+logic_corner_lib_tt = tt
+logic_corner_lib_ss_cold = ss
+logic_corner_lib_ff_hot = ff
+logic_corner_temp_tt = 27
+logic_corner_temp_ss_cold = -40
+logic_corner_temp_ff_hot = 125
+logic_corner_supply_tt = 1.8
+logic_corner_supply_ss_cold = 1.62
+logic_corner_supply_ff_hot = 1.98
+
+$(LOGIC_BUILD)/cal_sar_tran_%.sp: tests/cal_sar_tran.sp $(LOGIC_BUILD)/cal_sar.spice flow/logic.mk
+	{ echo "* cal_sar on the kit's cells at $*: written by flow/logic.mk from tests/cal_sar_tran.sp"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(logic_corner_lib_$*)"; \
+	  echo ".include $(LOGIC_CELLS)/spice/sky130_fd_sc_hd.spice"; \
+	  echo ".include $(CURDIR)/$(LOGIC_BUILD)/cal_sar.spice"; \
+	  echo ".temp $(logic_corner_temp_$*)"; \
+	  echo ".param supply=$(logic_corner_supply_$*)"; \
+	  cat tests/cal_sar_tran.sp; } > $@
+
+test-logic-spice: $(LOGIC_SPICE_CORNERS:%=$(LOGIC_BUILD)/cal_sar_tran_%.sp)
+	@status=0; \
+	for corner in $(LOGIC_SPICE_CORNERS); do \
+	    log=$(LOGIC_BUILD)/cal_sar_tran_$$corner.log; \
+	    ngspice -b $(LOGIC_BUILD)/cal_sar_tran_$$corner.sp > $$log 2>&1 || tail -20 $$log; \
+	    grep -E '^(code|t_[a-z_]+_us|supply_current_ua|cpu_s) ' $$log | sed "s/^/$$corner: /"; \
+	    if grep -q '^cal_sar_tran: PASS' $$log; then \
+	        echo "PASS test-logic-spice $$corner"; \
+	    else \
+	        echo "FAIL test-logic-spice $$corner"; status=1; \
+	    fi; \
+	done; \
+	exit $$status

@@ -1,12 +1,15 @@
 // Power-up offset calibration for the reference's error amplifier. After rst_n is released
-// and synchronised we wait 20 clocks for the bias, then search the 6-bit trim MSB first in
-// three clocks a bit, which load the trial with OUT held at GH, release OUT for two clocks
-// and fire the comparator in the low half of the last, with cmp taken on the next rising edge.
-// A bit is kept when cmp = 1, because OUT above GH means the code is still too small (a
-// larger code lowers OUT). After the last bit cal and hold fall with the code frozen, and
-// done rises 60 clocks later.
+// and synchronised we wait SETTLE_CLOCKS for the bias, then search the 6-bit trim MSB first,
+// three clocks a bit: load the trial with OUT held at its preset, release OUT, and fire the
+// comparator in the low half of the third clock, taking cmp on the next rising edge. A bit is
+// kept when cmp = 1, because OUT above GH means the code is still too small (a larger code
+// lowers OUT). cal and hold then fall with the code frozen, done rises RUN_CLOCKS later, and
+// from then on the logic's own clock is gated off.
 
-module cal_sar (
+module cal_sar #(
+    parameter int SETTLE_CLOCKS = 20,
+    parameter int RUN_CLOCKS    = 16
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic cmp,
@@ -22,35 +25,45 @@ module cal_sar (
     output logic done
 );
 
-    localparam int SETTLE_CLOCKS = 20;
-    localparam int LOOP_CLOCKS   = 60;
+    localparam logic [5:0] MID_SCALE = 6'b100000;
 
-    typedef enum logic [2:0] {
-        SETTLE,
-        LOAD,
-        RELEASE,
-        COMPARE,
-        RUN,
-        FINISHED
-    } state_t;
-
-    state_t      state;
-    logic [5:0]  code;
-    logic [5:0]  trial_bit;
-    logic [5:0]  count;
-    logic        compare_enable;
-    logic [1:0]  reset_sync;
-    logic        reset_n_sync;
-    logic        gate_clock;
-    logic        clock;
+    // The sequence lives in three flags and one counter. cal and not search is the settle
+    // wait, cal and search the search, then the run wait until done. During the search the
+    // counter's upper bits are the bit under trial (0 is the MSB) and its lower two bits the
+    // clock within that bit (0 load, 1 release, 2 compare); it skips from 2 to the next bit.
+    logic [1:0] reset_sync;
+    logic       reset_n_sync;
+    logic [4:0] count;
+    logic [5:0] code;
+    logic       search;
+    logic       compare_enable;
+    logic       last_bit;
+    logic [5:0] trial;
+    logic       clock;
+    logic       clock_running;
+    logic       gate_clock;
 
     // clock buffer
     // clk arrives with slow edges (5 ns in the bench), past the 1.5 ns input transition
-    // limit in the cells' Liberty data, so one kit buffer drives every clock pin.
+    // limit in the cells' Liberty data, so one kit buffer drives the clock gate.
+    logic clock_in;
+
     sky130_fd_sc_hd__clkbuf_4 clock_buffer (
         .A(clk),
-        .X(clock)
+        .X(clock_in)
     );
+
+    // logic clock, stopped once done is high
+    // The gate's latch is open while clk is low, so done, which rises on a rising edge,
+    // stops the clock cleanly from the next rising edge on. A new reset clears done and
+    // restarts the clock.
+    sky130_fd_sc_hd__dlclkp_4 logic_clock_gate (
+        .CLK (clock_in),
+        .GATE(clock_running),
+        .GCLK(clock)
+    );
+
+    assign clock_running = ~done;
 
     // reset synchroniser
     always_ff @(posedge clock or negedge rst_n) begin
@@ -64,76 +77,54 @@ module cal_sar (
         .X(reset_n_sync)
     );
 
-    // search sequencer
+    // sequencer
+    assign compare_enable = search & count[1];
+    assign last_bit       = (count[4:2] == 3'd5);
+    assign trial          = MID_SCALE >> count[4:2];
+
     always_ff @(posedge clock or negedge reset_n_sync) begin
         if (!reset_n_sync) begin
-            state          <= SETTLE;
-            code           <= '0;
-            trial_bit      <= 6'b100000;
-            count          <= '0;
-            cal            <= 1'b1;
-            hold           <= 1'b1;
-            compare_enable <= 1'b0;
-            done           <= 1'b0;
-        end else begin
-            case (state)
-                SETTLE: begin
-                    if (count == 6'(SETTLE_CLOCKS - 1)) begin
-                        state <= LOAD;
-                        code  <= trial_bit;
-                        count <= '0;
-                    end else begin
-                        count <= count + 6'd1;
-                    end
+            count  <= '0;
+            code   <= MID_SCALE;
+            search <= 1'b0;
+            cal    <= 1'b1;
+            hold   <= 1'b1;
+            done   <= 1'b0;
+        end else if (cal && !search) begin
+            if (count == 5'(SETTLE_CLOCKS - 1)) begin
+                count  <= '0;
+                search <= 1'b1;
+            end else begin
+                count <= count + 5'd1;
+            end
+        end else if (search) begin
+            if (compare_enable) begin
+                code <= (cmp ? code : (code & ~trial)) | (trial >> 1);
+                if (last_bit) begin
+                    count  <= '0;
+                    search <= 1'b0;
+                    cal    <= 1'b0;
+                end else begin
+                    count <= count + 5'd2;
+                    hold  <= 1'b1;
                 end
-
-                LOAD: begin
-                    state <= RELEASE;
-                    hold  <= 1'b0;
-                end
-
-                RELEASE: begin
-                    state          <= COMPARE;
-                    compare_enable <= 1'b1;
-                end
-
-                COMPARE: begin
-                    compare_enable <= 1'b0;
-                    if (trial_bit[0]) begin
-                        state <= RUN;
-                        code  <= cmp ? code : (code & ~trial_bit);
-                        cal   <= 1'b0;
-                    end else begin
-                        state     <= LOAD;
-                        code      <= (cmp ? code : (code & ~trial_bit)) | (trial_bit >> 1);
-                        trial_bit <= trial_bit >> 1;
-                        hold      <= 1'b1;
-                    end
-                end
-
-                RUN: begin
-                    if (count == 6'(LOOP_CLOCKS - 1)) begin
-                        state <= FINISHED;
-                        done  <= 1'b1;
-                    end else begin
-                        count <= count + 6'd1;
-                    end
-                end
-
-                FINISHED: ;
-
-                default: state <= SETTLE;
-            endcase
+            end else begin
+                count <= count + 5'd1;
+                hold  <= 1'b0;
+            end
+        end else if (!done) begin
+            if (count == 5'(RUN_CLOCKS - 1)) done <= 1'b1;
+            else                             count <= count + 5'd1;
         end
     end
 
     assign {trim5, trim4, trim3, trim2, trim1, trim0} = code;
 
     // comparator clock gate
-    // The gate's latch is transparent while its CLK is low, so it is clocked by the inverted
-    // clock: it takes compare_enable at clk's falling edge and cmp_clk is high exactly in the
-    // low half of the compare clock. A NOR with rst_n stands in for the plain inverter so that
-    // the latch is transparent and cmp_clk low throughout reset, even with clk stopped.
+    // This gate's latch is clocked by the inverted logic clock, so it is open while the
+    // logic clock is high, when compare_enable may still glitch, and cmp_clk is high exactly
+    // in the low half of the compare clock. A NOR with rst_n stands in for the plain inverter
+    // so that the latch is open and cmp_clk low throughout reset, even with clk stopped.
     sky130_fd_sc_hd__nor2b_1 gate_clock_invert (
         .A  (clock),
         .B_N(rst_n),

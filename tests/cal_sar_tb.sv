@@ -3,11 +3,14 @@
 
 module cal_sar_tb;
 
-    localparam real PERIOD      = 1000.0;
-    localparam int  FIRST_TRIAL = 22;
-    localparam int  CAL_FALL    = 40;
-    localparam int  DONE_RISE   = 100;
-    localparam int  RUN_EDGES   = 110;
+    localparam real PERIOD        = 1000.0;
+    localparam int  SETTLE_CLOCKS = 20;
+    localparam int  RUN_CLOCKS    = 16;
+    localparam int  FIRST_TRIAL   = 2 + SETTLE_CLOCKS;
+    localparam int  CAL_FALL      = FIRST_TRIAL + 18;
+    localparam int  DONE_RISE     = CAL_FALL + RUN_CLOCKS;
+    localparam int  RUN_EDGES     = DONE_RISE + 10;
+    localparam logic [5:0] MID_SCALE = 6'd32;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -60,7 +63,7 @@ module cal_sar_tb;
 
     function automatic logic [5:0] expected_code(input int edge_count, input int goal);
         int bit_index;
-        if (edge_count < FIRST_TRIAL) return '0;
+        if (edge_count < FIRST_TRIAL) return MID_SCALE;
         if (edge_count >= CAL_FALL) return decided_above(-1, goal);
         bit_index = 5 - (edge_count - FIRST_TRIAL) / 3;
         return decided_above(bit_index, goal) | (6'd1 << bit_index);
@@ -96,7 +99,7 @@ module cal_sar_tb;
     task automatic check_reset_state(input string what);
         check_known(what);
         check({what, ": reset values"},
-              code == 6'd0 && cal && hold && !cmp_clk && !done);
+              code == MID_SCALE && cal && hold && !cmp_clk && !done);
     endtask
 
     task automatic check_edge(input int edge_count, input logic low_half);

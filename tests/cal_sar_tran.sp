@@ -1,16 +1,12 @@
-* cal_sar on the kit's transistor-level cells, tt, 1.8 V, 27 C (ngspice -b tests/cal_sar_tran.sp from the project root)
-
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/logic/cal_sar.spice
-
-.temp 27
+* cal_sar on the kit's transistor-level cells: the circuit and its checks. flow/logic.mk
+* writes one deck a corner in build/logic/ that states the kit's corner, the temperature,
+* the supply and the netlist, then this file (make test-logic-spice).
 
 * KLU is faster here than the default sparse solver. With the default trtol of 7 and
 * reltol 1e-4 the counter gained four counts; trtol 1 keeps the flops exact.
 .option klu reltol=1e-4 trtol=1
 
-.param supply=1.8 target=40
+.param target=40
 
 * supplies
 Vpwr vpwr 0 {supply}
@@ -52,13 +48,13 @@ Cdone done 0 10f
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(hold) v(cmp_clk) v(done) i(Vpwr)
-tran 20n 105u
+tran 20n 65u
 
 meas tran t_cal_fall when v(cal)=0.9 fall=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_cmp_clk_first when v(cmp_clk)=0.9 rise=1
 meas tran t_cmp_clk_sixth when v(cmp_clk)=0.9 rise=6
-meas tran supply_current avg i(Vpwr) from=45u to=100u
+meas tran supply_current avg i(Vpwr) from=60u to=65u
 
 let last = length(time) - 1
 let code = (v(trim5)[last] gt 0.9) * 32 + (v(trim4)[last] gt 0.9) * 16 + (v(trim3)[last] gt 0.9) * 8
@@ -69,16 +65,19 @@ let t_cmp_clk_first_us = t_cmp_clk_first * 1e6
 let t_cmp_clk_sixth_us = t_cmp_clk_sixth * 1e6
 let supply_current_ua = -supply_current * 1e6
 print code t_cal_fall_us t_done_us t_cmp_clk_first_us t_cmp_clk_sixth_us supply_current_ua
+* ngspice's CPU time, read from /proc by a script; make runs this deck from the project's root
+shell sh benches/cpu_time.sh
 
 * Expected figures
-* Rising edge n after the release is at 1.25 + n us. cal falls on edge 40, done rises on
-* edge 100, and cmp_clk rises at the falling edges 0.5 us after edges 24 and 39.
+* Rising edge n after the release is at 1.25 + n us. cal falls on edge 40 (2 synchroniser,
+* 20 settle and 18 search clocks), done rises 16 clocks later on edge 56, and cmp_clk rises
+* at the falling edges 0.5 us after edges 24 and 39.
 let expected_code = 39
 let late = 0.01
 
 * One expression, so that a failed measure leaves ok at 0 instead of passing
 let ok = 0
-let ok = (code eq expected_code) and (t_cal_fall_us gt 41.25) and (t_cal_fall_us lt 41.25 + late) and (t_done_us gt 101.25) and (t_done_us lt 101.25 + late) and (t_cmp_clk_first_us gt 25.75) and (t_cmp_clk_first_us lt 25.75 + late) and (t_cmp_clk_sixth_us gt 40.75) and (t_cmp_clk_sixth_us lt 40.75 + late)
+let ok = (code eq expected_code) and (t_cal_fall_us gt 41.25) and (t_cal_fall_us lt 41.25 + late) and (t_done_us gt 57.25) and (t_done_us lt 57.25 + late) and (t_cmp_clk_first_us gt 25.75) and (t_cmp_clk_first_us lt 25.75 + late) and (t_cmp_clk_sixth_us gt 40.75) and (t_cmp_clk_sixth_us lt 40.75 + late)
 if ok
   echo cal_sar_tran: PASS
 else

@@ -21,6 +21,8 @@ if {![regexp {(?s)(\.control\n.*?\n\.endc)} $deck -> control]} {
     puts "FAIL $case: no .control block in $bench"
     exit 1
 }
+# signoff writes the project's root for $ROOT, so this run does the same
+set control [string map [list {$ROOT} [file normalize .]] $control]
 set circuit [slurp $case]
 
 # "* from_bench NAME ..." copies those element lines of the bench, so that the

@@ -33,6 +33,9 @@ while read -r bench case; do
     check "known answer $case" tclsh tests/known_answer.tcl "benches/$bench.sp" "tests/cases/$case.cir"
 done < tests/known_answer.list
 
+# the CPU-time figure that every whole-circuit run prints
+check "cpu time figure" bash tests/cpu_time_check.sh
+
 # calibration logic in Icarus, RTL and netlist
 check "logic sequence" make --no-print-directory test-logic
 

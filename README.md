@@ -42,9 +42,20 @@ Yosys and written as the kit's transistor-level cells by OpenROAD.
 | TRIM5..TRIM0 | out | the trim code found, for test |
 
 After RST_N rises the logic synchronises the release over two clocks, waits 20 clocks
-for the bias, and then decides the six trim bits MSB first, three clocks a bit. CAL falls
-40 clocks after the release, and DONE rises 60 clocks later, so a user can start
-conversions on DONE.
+for the bias with the trim code at mid-scale, and then decides the six trim bits MSB
+first, three clocks a bit. CAL falls 39 to 40 clocks after the release, and DONE rises 16
+clocks later, so a user can start conversions on DONE. The 20 clocks cover the bias's
+settling (the beta multiplier's current within 0.012 % of its final value 20 us after the
+supply ramp ends at every corner, row `bias_startup`)
+and the 16 clocks the loop's (VREF within 0.1 % of its final value 2.8 to 4.2 us after
+CAL falls, in the whole-circuit runs of `doc/design_notes.rst`).
+
+Once DONE is high the macro gates its own logic clock off with the kit's clock-gate cell
+(sky130_fd_sc_hd__dlclkp_4): no flop or gate of the logic switches beside the calibrated
+reference, and the logic's dynamic current leaves the running supply current. Only the
+CLK input buffer and the clock gate's input still see the clock, so CLK may keep running
+or stop after DONE. A new RST_N low clears DONE, restarts the logic's clock and repeats the
+calibration; without a clock the macro stays held with CAL high.
 
 ## Results
 
@@ -93,6 +104,7 @@ Rows not yet met, and parts not yet built, are listed with their reasons in
 |---|---|
 | `make` | the main job: netlists, logic, and the whole-circuit power-up at tt with a 50 us ramp, printing VREF, the trim code, the residual offset, the time CAL fell and the time DONE rose |
 | `make test` | the test command: the project's own short tests (`tests/run_own_tests.sh`), then `signoff run signoff/selfcal_ref.toml` |
+| `make test-logic`, `make test-logic-spice` | the calibration logic alone: in Icarus on the RTL and the kit-cell netlist (part of `make test`), and as the kit's transistor-level cells at tt, ss_cold and ff_hot (outside `make test`: about 11 CPU-minutes; last run on this commit's logic: right code and DONE time at all three, 217 to 227 CPU-s each) |
 | `make op-from-zero`, `make supply-dip`, `make sensitivity`, `make res-unit` | recorded runs of the design review |
 
 The project needs `signoff`, the sign-off command installed on this machine, beside
