@@ -45,8 +45,13 @@ test: own-tests signoff
 own-tests: netlists logic
 	bash tests/run_own_tests.sh
 
+# The whole-circuit runs are memory-bound: eight at once on one 8-core machine cost 905 to
+# 1061 CPU-s each, against 620 to 735 with four or five at once, so sign-off runs two
+# benches at a time on every machine, as CI's 2-core machine does.
+SIGNOFF_JOBS ?= 2
+
 signoff: netlists logic
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # recorded runs, outside CI
 op-from-zero: netlists logic
