@@ -186,9 +186,15 @@ Whole-circuit run time
   release (the final value is the mean of 101 to 105 us), and the logic's own changes
   below. Not kept: trtol 1 (over 1060 s in every trial), bypass (no gain, false ripple),
   Gear, a looser abstol, faster clock edges or one corner fewer an edge (no gain), and any
-  cap above 100 ns. At ss_cold the kept bench still costs 720 to 735 CPU-s (Z0, and the
-  sign-off runs), at the 12-minute budget; ss_cold time points cost about a third more
-  than tt's, and the cost that is left is about 35 time points at every clock edge.
+  cap above 100 ns. At ss_cold the kept bench costs 720 to 735 CPU-s with three to five
+  runs at once (Z0 and one ``signoff sim`` run), at the 12-minute budget, and 627 to 634
+  with two (CI run 2); ss_cold time points cost about a third more than tt's, and the
+  cost that is left is about 35 time points at every clock edge.
+
+  Runs at once cost CPU: in CI run 1 (eight benches at once) the eleven whole-circuit
+  runs cost 707 to 1061 CPU-s each and ``make test`` 240.1 CPU-minutes; in CI run 2, with
+  sign-off two benches at a time as on a 2-core machine, 502 (tt) to 634 (ss_cold) CPU-s
+  each and ``make test`` 153.1 CPU-minutes in 77 minutes (figures in the README).
 
 
 Calibration logic made smaller

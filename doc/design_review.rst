@@ -176,9 +176,10 @@ Findings of the first circuit's review
      - ``startup`` (rows ``startup``, ``function``, ``function_tt``, ``supply_current``,
        ``done_valid``) prints ``cpu_s`` from every run; the logic's transistor run
        ``make test-logic-spice`` at tt, ss_cold and ff_hot.
-     - Trials: code 31, CAL at 39.25 us and DONE at 55.25 us at tt, ss_cold and ff_hot,
-       620 to 675 CPU-s; ``test-logic-spice`` passes at the three corners (217 to 227
-       CPU-s). Sign-off figures in the README's table.
+     - CI run 2 (run): the five rows met at every corner and on the five mismatch
+       samples, code 31 at the corners and 31 to 38 on the samples, CAL at 39.25 us and DONE at
+       55.25 us after release, 0.06 to 0.26 mV left at the amplifier inputs, 502 to 634
+       CPU-s a run. ``test-logic-spice`` passes at the three corners (217 to 227 CPU-s).
    * - 14
      - During reset and the settle wait the code was 0 and HOLD preset OUT onto GH, so the
        amplifier drove its full unbalance into the held gate: VREF 0.605 V at tt and

@@ -59,11 +59,10 @@ calibration; without a clock the macro stays held with CAL high.
 
 ## Results
 
-The table is signoff's `spec/table.md` from one `signoff run signoff/selfcal_ref.toml` (via
-`make test`) on this commit's circuit, with every analog block on the schematic, because
-no layout is drawn yet. "Not measured" means the run gave no figure: the whole-circuit
-power-up rows, because the logic's state machine did not finish in 10 of its 11
-transistor-level runs (see `signoff/pending`), and the rows whose parts are not built.
+The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
+`make test` in CI run 2 below, on a clean clone of this commit's circuit, with every
+analog block on the schematic, because no layout is drawn yet. "Not measured" marks the
+rows whose parts are not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +74,13 @@ transistor-level runs (see `signoff/pending`), and the rows whose parts are not 
 | amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.13085 | mV | tt, sigma of 30 samples | 0.13085 | 0.13085 | measured on the schematic (stretch) |
 | VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.4227 | mV | ff_hot temp=125 | 0.1271 | 0.4227 | met on the schematic |
 | supply rejection at 10 kHz, 1.62 V | at least 40 | 46.515 | dB | ff_hot vdd=1.62 | 46.515 | 52.137 | met on the schematic |
-| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 |  | % |  |  |  | not measured |
+| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 1.2483e-07 | % | ss_cold tramp=1e-06 | 0 | 1.2483e-07 | met on the schematic |
 | phase margin of the amplifier loop through the core | at least 55 | 81.696 | deg | ss_cold | 81.696 | 84.297 | met on the schematic |
-| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 |  | uA |  |  |  | not measured |
+| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 35.227 | uA | tt tramp=5e-05 | 35.227 | 35.227 | met on the schematic |
 | offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 23.391 | mV | ff_hot | 23.391 | 27.951 | missed on the schematic |
 | largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 53.881 | mV | ff_hot | 0.3866 | 53.881 | missed on the schematic |
-| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 |  | mV |  |  |  | not measured |
-| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 |  | V |  |  |  | not measured |
+| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.2558 | mV | tt tramp=5e-05 sample 4 | 0.0627 | 0.2558 | met on the schematic |
+| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80373 | V | tt tramp=1e-06 | 0.80107 | 0.80373 | met on the schematic |
 | beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.011451 | % | ss_cold tramp=1e-06 | 0 | 0.011451 | met on the schematic |
 | real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
 | self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -90,7 +89,7 @@ transistor-level runs (see `signoff/pending`), and the rows whose parts are not 
 | worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 17.001 | mV | ss_cold side=1 temp=-40 | 7.7993 | 17.001 | missed on the schematic |
-| VREF within 0.5 % of its final value when DONE rises | at most 0.5 |  | % |  |  |  | not measured |
+| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.0020389 | % | tt tramp=5e-05 | 3.3205e-05 | 0.0020389 | met on the schematic |
 | VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.7965 | V | ss_cold | 0.7965 | 0.79842 | met on the schematic |
 | VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80903 | V | tt | 0.80564 | 0.80903 | met on the schematic |
 
@@ -113,6 +112,28 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
-everything from source and runs `make test`. One whole-circuit transient at tt (50 us ramp,
-201 us simulated) took 14.4 minutes with eight such runs in parallel on 8 cores, and the
-whole sign-off run took 31 minutes on 8 cores.
+everything from source, runs `make test`, and prints the CPU time of `make test` and the
+`cpu_s` figure that every whole-circuit run prints (ngspice's user plus system time). The
+whole-circuit runs are memory-bound, so `make test` runs sign-off two benches at a time
+(`SIGNOFF_JOBS`). Figures of CI run 2 (7f864c5, a clean clone on the 8-core machine
+with ../shared beside it and an empty HOME, 2026-12-25): `make test` 153.1 CPU-minutes,
+77 minutes of wall time, 27 passed, 0 failed, SIGNOFF OPEN. Each whole-circuit run simulates
+the ramp and 105 us after reset release:
+
+| run (corner, ramp, mismatch sample) | cpu_s |
+|---|---|
+| ff_hot_tramp_1e-06 | 603 |
+| ff_hot_tramp_5e-05 | 604 |
+| ss_cold_tramp_1e-06 | 634 |
+| ss_cold_tramp_5e-05 | 627 |
+| tt_tramp_1e-06 | 502 |
+| tt_tramp_5e-05 | 504 |
+| tt_tramp_5e-05_sample_1 | 576 |
+| tt_tramp_5e-05_sample_2 | 587 |
+| tt_tramp_5e-05_sample_3 | 587 |
+| tt_tramp_5e-05_sample_4 | 584 |
+| tt_tramp_5e-05_sample_5 | 588 |
+| all eleven | 6377 (106 CPU-minutes) |
+
+CI run 1 (f2ab87b, the same circuit with eight benches at once) took 33 minutes of
+wall time but 240.1 CPU-minutes, its whole-circuit runs 707 to 1061 CPU-s each.
