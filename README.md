@@ -133,7 +133,7 @@ the ramp and 105 us after reset release:
 | tt_tramp_5e-05_sample_3 | 587 |
 | tt_tramp_5e-05_sample_4 | 584 |
 | tt_tramp_5e-05_sample_5 | 588 |
-| all eleven | 6377 (106 CPU-minutes) |
+| all eleven | 6396 (107 CPU-minutes) |
 
 CI run 1 (f2ab87b, the same circuit with eight benches at once) took 33 minutes of
 wall time but 240.1 CPU-minutes, its whole-circuit runs 707 to 1061 CPU-s each.
