@@ -45,9 +45,9 @@ test: own-tests signoff
 own-tests: netlists logic
 	bash tests/run_own_tests.sh
 
-# The whole-circuit runs are memory-bound: eight at once on one 8-core machine cost 905 to
-# 1061 CPU-s each, against 620 to 735 with four or five at once, so sign-off runs two
-# benches at a time on every machine, as CI's 2-core machine does.
+# The whole-circuit runs are memory-bound: with eight benches at once on the 8-core machine
+# (CI run 1 in the README) they cost 707 to 1061 CPU-s each, with two at once (CI run 2)
+# 502 to 634, so sign-off runs two benches at a time on every machine, as on a 2-core one.
 SIGNOFF_JOBS ?= 2
 
 signoff: netlists logic

@@ -190,7 +190,7 @@ Findings of the first circuit's review
      - Read from the whole-circuit trials' waveforms (VREF between release and the
        search).
      - Held VREF 0.744 V (tt), 0.666 V (ss_cold), 0.803 V (ff_hot) in trials X_tt, X_ss and
-       X_ff. Open in ``signoff/pending`` (``review-held-vref``).
+       X_ff. Open in ``signoff/pending`` (``vref-held``).
    * - 15
      - At ss_cold the core's sources keep 0.27 V against a saturation voltage of 0.25 V, so
        the branch ratio follows the cascodes' threshold mismatch.

@@ -42,24 +42,19 @@ test-logic: $(LOGIC_BUILD)/cal_sar_tb_rtl.vvp $(LOGIC_BUILD)/cal_sar_tb_netlist.
 
 # Transistor-level run of 65 us at three corners, a few CPU-minutes each: one deck a
 # corner states the kit's corner, temperature, supply and netlist, then the common body.
+# each corner: the kit's library corner, temperature and supply
 LOGIC_SPICE_CORNERS = tt ss_cold ff_hot
-logic_corner_lib_tt = tt
-logic_corner_lib_ss_cold = ss
-logic_corner_lib_ff_hot = ff
-logic_corner_temp_tt = 27
-logic_corner_temp_ss_cold = -40
-logic_corner_temp_ff_hot = 125
-logic_corner_supply_tt = 1.8
-logic_corner_supply_ss_cold = 1.62
-logic_corner_supply_ff_hot = 1.98
+logic_corner_tt = tt 27 1.8
+logic_corner_ss_cold = ss -40 1.62
+logic_corner_ff_hot = ff 125 1.98
 
 $(LOGIC_BUILD)/cal_sar_tran_%.sp: tests/cal_sar_tran.sp $(LOGIC_BUILD)/cal_sar.spice flow/logic.mk
 	{ echo "* cal_sar on the kit's cells at $*: written by flow/logic.mk from tests/cal_sar_tran.sp"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(logic_corner_lib_$*)"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(word 1,$(logic_corner_$*))"; \
 	  echo ".include $(LOGIC_CELLS)/spice/sky130_fd_sc_hd.spice"; \
 	  echo ".include $(CURDIR)/$(LOGIC_BUILD)/cal_sar.spice"; \
-	  echo ".temp $(logic_corner_temp_$*)"; \
-	  echo ".param supply=$(logic_corner_supply_$*)"; \
+	  echo ".temp $(word 2,$(logic_corner_$*))"; \
+	  echo ".param supply=$(word 3,$(logic_corner_$*))"; \
 	  cat tests/cal_sar_tran.sp; } > $@
 
 test-logic-spice: $(LOGIC_SPICE_CORNERS:%=$(LOGIC_BUILD)/cal_sar_tran_%.sp)

@@ -23,8 +23,8 @@ if [ -z "$measured" ]; then
     echo "FAIL cpu time: no cpu_s figure"
     exit 1
 fi
-if ! awk -v got="$measured" -v want="$user + $system" 'BEGIN {
-        split(want, part, " + "); total = part[1] + part[2]
+if ! awk -v got="$measured" -v user_s="$user" -v system_s="$system" 'BEGIN {
+        total = user_s + system_s
         exit !(total > 0.5 && got > 0.8 * total - 0.1 && got < 1.2 * total + 0.1) }'; then
     echo "FAIL cpu time: cpu_s = $measured against $user s user and $system s system"
     exit 1
