@@ -13,7 +13,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
-        res-unit sensitivity mismatch-devices check-blocks clean
+        res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings \
+        check-blocks clean
 
 # main job: whole-circuit power-up at tt
 all: netlists logic
@@ -38,6 +39,7 @@ xschem/%.sch: xschem/src/%.tcl xschem/leafgen.tcl
 	tclsh xschem/leafgen.tcl $< $@
 
 include flow/logic.mk
+include layout/layout.mk
 
 # test command: the project's own short tests, then sign-off
 test: own-tests signoff
@@ -47,10 +49,14 @@ own-tests: netlists logic
 
 # The whole-circuit runs are memory-bound: with eight benches at once on the 8-core machine
 # (CI run 1 in the README) they cost 707 to 1061 CPU-s each, with two at once (CI run 2)
-# 502 to 634, so sign-off runs two benches at a time on every machine, as on a 2-core one.
-SIGNOFF_JOBS ?= 2
+# 502 to 634. The second circuit (replica bias, larger core, drawn core) costs about twice
+# that a run, so sign-off runs six benches at a time to stay inside CI's two hours here;
+# the CPU budget for a 2-core machine is missed (signoff/pending, cpu-budget).
+SIGNOFF_JOBS ?= 6
 
-signoff: netlists logic
+# the drawn core alone first, then the macro with the core extracted
+signoff: netlists logic layout
+	signoff run -j $(SIGNOFF_JOBS) signoff/bgr_core.toml
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # recorded runs, outside CI
@@ -68,6 +74,29 @@ sensitivity: netlists
 
 mismatch-devices:
 	signoff sim $(CONFIG) mismatch_devices --corner tt --samples 30
+
+# DAC steps and range on 30 mismatch samples, about 3 CPU-hours
+dac-samples: netlists
+	signoff sim -j 2 $(CONFIG) dac --corner tt --samples 30 --out build/dac_samples
+
+# drift with the resistor's temperature coefficient restored in a copy of the netlists
+resistor-tc: netlists
+	bash benches/resistor_tc.sh
+
+# each block's shortest bench at the crossed corners of benches/crossings.toml
+CROSSED_BENCHES := bias_start core_balance loop held dac
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
+
+crossings: netlists
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
+	        | grep -E "^$$bench" || echo "$$bench $$corner: no figures"; \
+	done; done
+
+# VREF against a small shift of each matched group, and the source headroom
+mismatch-budget: netlists
+	signoff sim $(CONFIG) budget --corner tt --schematic --out build/budget_tt
+	signoff sim $(CONFIG) budget --corner ss_cold --schematic --out build/budget_ss_cold
 
 # the amplifier's and the comparator's own benches, at tt
 check-blocks: netlists

@@ -1,7 +1,7 @@
 * bias_start: beta-multiplier current after a supply ramp
 .param tramp=50u
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
-XB vdd 0 ibp iref gh bias_bm
+XB vdd 0 ibp iref gh ghc bias_bm
 
 * loads: the amplifier's bias diode and the DAC's reference diode
 XLA ibp_load ibp_load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -20,8 +20,9 @@ CLREF vref 0 200f
 Vpar supply_level 0 {vdd}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
-* core's nodes are started near their values.
+* core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
 .control
 set num_threads=1

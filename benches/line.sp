@@ -18,11 +18,18 @@ XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CLREF vref 0 200f
 
+* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
+* so that the printed current follows the unit's value at the corner and temperature
+BIPROBE iprobe_top 0 V = V(vref) / 13
+VIPROBE iprobe_top iprobe 0
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+
 Vpar supply_level 0 {vdd}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
-* core's nodes are started near their values.
+* core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
 .control
 set num_threads=1
@@ -40,7 +47,8 @@ foreach bit 5 4 3 2 1 0
     let code = code + 2^$bit
   end
 end
-let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+* branch current from the VREF cascode itself, not from VREF over a nominal resistor
+let cal_ibranch_ua = 1e6 * i(viprobe)
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 
@@ -49,7 +57,11 @@ setplot const
 let vrun = vector(5)
 let drive = vector(5)
 let error = vector(5)
+let iref = vector(5)
+save all @m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 50n 120u
+* DAC reference current, from the drain of its cascode
+let idac = abs(@m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id])
 let i = 0
 foreach tend 40u 60u 80u 100u 120u
   let window = $tend - 5u
@@ -59,15 +71,21 @@ foreach tend 40u 60u 80u 100u 120u
   meas tran vx avg v(xdut.tx) from=$&window to=$tend
   let vrun[i] = vr
   let drive[i] = vo
+  meas tran ir avg idac from=$&window to=$tend
   let error[i] = vy - vx
+  let iref[i] = ir
   let i = i + 1
 end
 let dvref_mv = 1000 * (vecmax(vrun) - vecmin(vrun))
+let iref_line_pct = 100 * (vecmax(iref) - vecmin(iref)) / vecmin(iref)
+let iref_ua = 1e6 * iref[2]
 
 * amplifier gain: OUT follows VDD, paid for by the input error
 let gain_db = 20 * log10(abs((drive[4] - drive[0]) / (error[4] - error[0])))
 echo "dvref_mv = $&dvref_mv"
 echo "gain_db = $&gain_db"
+echo "iref_line_pct = $&iref_line_pct"
+echo "iref_ua = $&iref_ua"
 print vrun error
 .endc
 .end

@@ -18,16 +18,32 @@ XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CLREF vref 0 200f
 
+* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
+* so that the printed current follows the unit's value at the corner and temperature
+BIPROBE iprobe_top 0 V = V(vref) / 13
+VIPROBE iprobe_top iprobe 0
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+
 Vpar supply_level 0 {vdd}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
-* core's nodes are started near their values.
+* core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
-* 0.4 uA drawn from or fed into the folding node FP stands for about 12 mV of amplifier
-* offset, so the search ends near code 58 (side 1) or code 5 (side 2)
+* DAC units (W4 L16, as in trim_dac) drawn from (side 1) or fed into (side 2) the folding
+* node FP stand for about 12 mV of amplifier offset. Their gates are the DAC's reference
+* gate, so the search ends near code 57 or 5 at every corner. The feeding side has 46
+* units, not 52, because its mirror's output sits a volt lower than its diode.
 .param side=1
-Ioff xdut.fp 0 dc {0.4u * (3 - 2 * side)}
+Edraw gdraw 0 xdut.iref 0 {2 - side}
+Efeed gfeed 0 xdut.iref 0 {side - 1}
+XOFD xdut.fp gdraw 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52
+XOFF feed gfeed 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=46
+* the feeding mirror has a steady rail of its own, so the supply steps do not move it
+VOFS offset_rail 0 {vdd}
+XOFP feed feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOFM xdut.fp feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
@@ -45,7 +61,8 @@ foreach bit 5 4 3 2 1 0
     let code = code + 2^$bit
   end
 end
-let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+* branch current from the VREF cascode itself, not from VREF over a nominal resistor
+let cal_ibranch_ua = 1e6 * i(viprobe)
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 

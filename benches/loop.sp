@@ -4,30 +4,39 @@
 VDD vdd 0 {vdd}
 VCAL cal 0 0
 VHOLD hold 0 0
-VT5 trim5 0 {vdd}
-VT4 trim4 0 0
-VT3 trim3 0 0
-VT2 trim2 0 0
-VT1 trim1 0 0
-VT0 trim0 0 0
+* trim code, mid-scale unless a row sets it
+.param code=32
+VT5 trim5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+VT4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+VT3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+VT2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+VT1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh g gc ref_analog_tian
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
+* so that the printed current follows the unit's value at the corner and temperature
+BIPROBE iprobe_top 0 V = V(vref) / 13
+VIPROBE iprobe_top iprobe 0
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
 
 * injection: series voltage from the switch side G into the core side GC, shunt current into G
 Vinj gc g dc 0 ac 0
 Iinj 0 g dc 0 ac 0
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
-* core's nodes are started near their values.
+* core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
 .control
 set num_threads=1
 option reltol=1e-6 rshunt=1e12
 
-* run-mode operating point at mid-scale code, checked before it is used
+* run-mode operating point, checked before it is used, with the branch current from the probe
 op
-let ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+let ibranch_ua = 1e6 * i(viprobe)
 let error_mv = 1000 * (v(xdut.ty) - v(xdut.tx))
 echo "ibranch_ua = $&ibranch_ua"
 echo "input_error_mv = $&error_mv"

@@ -17,11 +17,18 @@ XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CLREF vref 0 200f
 
+* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
+* so that the printed current follows the unit's value at the corner and temperature
+BIPROBE iprobe_top 0 V = V(vref) / 13
+VIPROBE iprobe_top iprobe 0
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+
 Vpar supply_level 0 {vdd}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
-* core's nodes are started near their values.
+* core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
 .control
 set num_threads=1
@@ -39,7 +46,7 @@ foreach bit 5 4 3 2 1 0
     let code = code + 2^$bit
   end
 end
-let cal_ibranch_ua = 1e6 * v(vref) / (13 * 14.13e3)
+let cal_ibranch_ua = 1e6 * i(viprobe)
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 

@@ -43,6 +43,7 @@ XLT1 trim1 0 0 vdd vdd trim1_b sky130_fd_sc_hd__inv_1
 XLT0 trim0 0 0 vdd vdd trim0_b sky130_fd_sc_hd__inv_1
 
 Vpar release_time 0 {trelease}
+Vramp ramp_end 0 {tramp}
 
 * probe for the measures: VREF less 0.8 V, so that their seven digits resolve 1 nV
 Bdev vref_dev 0 V = V(vref) - 0.8
@@ -53,6 +54,7 @@ set num_threads=1
 * The part powers up from nothing, so the run starts from every node at 0 V (uic): the
 * operating point at a 0 V supply is not unique with the resistor's behavioural body.
 let trel = @vpar[dc]
+let tramp_end = @vramp[dc]
 let tsettle = trel + 100u
 let tfinal = trel + 101u
 let tstop = trel + 105u
@@ -81,6 +83,10 @@ meas tran t_cal when v(xdut.cal)=0.9 fall=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran dev_done find v(vref_dev) at=$&t_done
 let done_error_pct = 100 * abs(dev_done - dev_final) / vref_v
+* VREF while the macro is held, from the end of the ramp until CAL falls
+meas tran held_min min v(vref) from=$&tramp_end to=$&t_cal
+meas tran held_max max v(vref) from=$&tramp_end to=$&t_cal
+let vref_held_pct = 100 * max(abs(held_min - 0.8), abs(held_max - 0.8)) / 0.8
 let t_cal_us = (t_cal - trel) * 1e6
 let t_done_us = (t_done - trel) * 1e6
 foreach bit 5 4 3 2 1 0
@@ -102,6 +108,9 @@ echo "t_cal_us = $&t_cal_us"
 echo "t_done_us = $&t_done_us"
 echo "done_error_pct = $&done_error_pct"
 echo "idd_ua = $&idd_ua"
+echo "vref_held_min_v = $&held_min"
+echo "vref_held_max_v = $&held_max"
+echo "vref_held_pct = $&vref_held_pct"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

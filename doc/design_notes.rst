@@ -244,3 +244,155 @@ Core source mismatch
   about 0.12 V of overdrive, because the branch currents differed by about 0.9 %. Fix, the
   second attempt: units of W = 5 um, L = 18 um at about 0.4 V of overdrive, 360 um2 a
   branch, which gave 5.48 mV on the same 30 samples.
+
+Second circuit: corners, mismatch and the drawn core
+----------------------------------------------------
+
+Held gate and DAC reference from a replica core
+  The first bias block built GH from a beta-multiplier PTAT copy plus a VEB/R loop. IREF
+  rose 9.2 % from 1.62 to 1.98 V: the beta multiplier itself moved 5.4 % (tt) to 7 %
+  (ss_cold), the uncascoded copies added 4 to 6 %, and at ss_cold M3V kept 0.15 V and M6V
+  0.07 V, so the loop could not take cascodes. GH also gave the core 7 to 17 % less than
+  its run current, because the mix did not follow the core's dVBE/R1 + VEB/R2. Fix: GH is
+  the gate of a replica of the core (the same source units, cascodes, cascode bias, pnps
+  and resistors, R2 without its tap), balanced by a small NMOS pair whose loads sit on VDD
+  so that both drains follow the supply as GH does. IREF is a cascoded copy of GH. IREF
+  now moves 0.19 to 0.29 % over the supply range at every corner and temperature end
+  (sim ``line``), the core held from GH carries 1.9 to 2.2 % less than in run, and the held
+  VREF is 0.789 to 0.794 V at code 32 (sim ``held``). The replica must follow every change
+  of the core's source units.
+
+OUT preset onto a copy of GH
+  HOLD preset OUT onto GH itself, so the amplifier's unbalance reached the core's gate
+  while the macro was held. HOLD now presets OUT onto GHC, a copy of GH from a
+  half-current source-unit stack. GHC sits 1 to 10 mV below GH with OUT free and 4 to 16
+  mV below it during HOLD at code 32 (sim ``held``). After the release, OUT moves about
+  0.28 V in the 1 us clock for a residual of one step (0.43 mV times 32 uS into about
+  50 fF), so this difference is worth about 15 uV at the input, under 4 % of a step.
+
+Replica start-up load
+  With the replica amplifier's tail and its start-up reference on the beta multiplier's
+  NMOS gate B, ``bias_start`` missed at tt with the 1 us ramp (3.25 % against 2 %). They
+  now hang on a copy from the PMOS gate A, which already carries eighteen wide gates
+  (1.80 %, sim ``bias_start``).
+
+False operating point in the replica
+  Without a nodeset, the held bench at ff_hot and 125 C put the replica's hy at -2650 V and
+  VREF at 1.90 V, and a 30-sample mismatch run at ss_cold and at tt gave samples at VREF
+  1.3 to 1.6 V. Every DC bench now gives the replica's hx, hy and he2 a nodeset beside the
+  core's.
+
+DAC end codes at ff_hot
+  With no offset to cancel, code 0 moves the amplifier input by half the trim range. At
+  the old 0.49 mV step that was 15.5 mV, so the loop settled at VREF 0.611 V, about 76 % of
+  the run current. The amplifier and the folding nodes were in order there (FP and FN at
+  0.368 V), but the core start-up circuit fired: its sense node fell over about 2 us, G
+  was pulled down, VREF overshot to 1.5 V, and the cycle repeated every 8 us (hand trial at
+  ff_hot, code 0). With the step brought near 0.44 mV the end codes settle (sim ``dac`` at
+  ff_hot: largest step 0.454 mV, range 28.1 mV). The margin of code 0 against the
+  start-up circuit's release point was not measured.
+
+DAC step tracking
+  The amplifier's input units and the bias block's copy of them run at the same gm/Id at
+  every corner, so gm times RB stays at 2.00 to 2.04 at each corner's own temperature. The
+  spread of the step over process came from IREF (IREF times RB 23.2 to 29.0 mV), which
+  the replica-core GH removed (26.5 to 28.1 mV). What was left was gm times RB falling
+  with temperature (2.13 to 2.00), because the beta multiplier sat in moderate inversion
+  (inversion coefficient about 1.5). Both devices are now W = 20 um, which halves the
+  inversion level. The step is 0.420 to 0.454 mV in the runs made (sim ``dac`` at tt,
+  ss_cold, ff_hot, and tt at -40 C).
+
+DAC matching
+  A W = 1 um, L = 16 um unit mismatches by 2.4 %, which gave the mid-scale step a sigma of
+  19 % of a step. The units are now W = 4 um (about 1.2 % each) and the top three bits are
+  seven equal segments of eight units through a thermometer decoder, so a carry swaps at
+  most 15 units and the sigma of the largest step is about 4.5 % of a step.
+
+Branch current in the DC benches
+  The benches printed the branch current as VREF over the nominal R3, which read 4.39 uA
+  at ss_cold where the branch carries 3.74 to 3.79 uA. A device probe inside the core does
+  not survive extraction, since signoff renumbers the extracted devices. Each DC bench
+  now has one resistor unit of its own with VREF/13 across it, the voltage across each
+  unit of R3, and prints the current through it.
+
+Core source headroom
+  At ss_cold the sources kept 0.27 V against a saturation voltage of 0.25 V, while the
+  cascodes kept 0.54 V, because the cascode gate PC gave only 0.11 V more VSG than the
+  sources (hand operating point at ss_cold, code 31). MPC is now W = 1 um, L = 16 um in
+  place of W = 1.2 um, L = 8 um: 0.31 V more VSG than the sources, so they keep 0.19 V
+  above their saturation voltage and the cascodes 0.27 V above theirs (same hand deck,
+  then ``budget`` at ss_cold prints ``source_margin_v`` and ``cascode_margin_v``).
+
+Core layout
+  ``layout/bgr_core.tcl`` draws ``bgr_core`` from the kit's generators and ``make layout``
+  writes it into ``build/layout``. The resistor array fills the lower part, the source
+  array and the four MIM units sit above it, and the pnp array, the cascodes and the
+  cascode bias are on the right. The core is 299.4 x 347.6 um (104,071 um2 as LVS measures
+  it). The 181 resistor units sit in five rows of 39 at 6.21 um pitch, each row in one
+  guard ring with a dummy at each end. Each R2 stage pairs with its twin on the other side
+  as an x y y x quad, so every x segment shares its centroid with its y segment, and R1
+  and R3 take the middle columns. The nine pnp units abut with Q1 in the centre and a
+  metal2 ring joins the eight Q2 emitters. M1, M2 and M3 (eight units each) and M4 (two
+  units) form an 11 by 5 array with a ring of dummies, point-symmetric so that every
+  branch has its centroid at the array's centre::
+
+      X X X X X X X X X X X
+      X A B C A B C A B C X
+      X D A B C X C B A D X
+      X C B A C B A C B A X
+      X X X X X X X X X X X
+
+  Magic DRC errors met while drawing: source rows abutted at the generator's 6.66 um
+  height misaligned the guard-ring contacts (mcon.2, met1.2), so the rows sit at 7.19 um
+  and each row's ring has its own VDD bus; the cascode and MPC wells were 1.235 um apart
+  (nwell.2a), now 2.0 um; abutted cascodes at 2.43 um broke mcon.2, now 2.96 um pitch.
+  ``signoff run signoff/bgr_core.toml`` passes: no DRC violation in Magic's rules or the
+  kit's KLayout deck, LVS matches 226 devices and 7 ports, extraction adds 3089 fF of
+  wiring, the core's own row (VREF where TY meets TX, G from a bench source through
+  100 kOhm) reads 0.8032 to 0.8070 V, and the planted fault (one side of the Q2 emitter
+  ring left out) is caught by LVS. Every row of ``signoff/selfcal_ref.toml`` now runs on
+  the extracted core.
+
+Mismatch budget
+  Each group's share of VREF's sigma is its sensitivity times the kit's mismatch of that
+  group. The sensitivities come from ``budget`` (``make mismatch-budget``, schematic core,
+  code 31): each resistor segment lowered by 0.1 %, each source branch's eight units and
+  each cascode 1 mV higher in threshold, and Q1 and the Q2 group 1 % larger in emitter
+  area. The kit's mismatch comes from ``mismatch_devices`` on 30 samples at tt: a pair of
+  resistor units differs by sigma 0.405 %, a pair of pnp units by 107 uV of VBE at 1 uA,
+  a pair of W5 L18 lvt source units by 843 uV of VGS at 0.5 uA and a pair of W8 L1 lvt
+  cascodes by 2.95 mV at 4 uA. A segment of n units then has sigma 0.286 %/sqrt(n), a
+  branch of eight source units 0.211 mV, and Q1 76 uV against the Q2 group's 27 uV. The
+  residual offset after the trim search has sigma 0.132 mV (a uniform step of about
+  0.44 mV), and the offset gain from the amplifier input to VREF is 12.8 at tt and 13.5
+  at ss_cold (slope of VREF against the offset before calibration over the samples).
+
+  ====================  ===============  ===========  ==============  =================
+  group                 sensitivity tt   sigma        share tt (mV)   sensitivity ss
+  ====================  ===============  ===========  ==============  =================
+  R2a, x (28 units)     18.2 mV/%        0.054 %      0.99            24.4 mV/%
+  R2b, x (52 units)     20.8 mV/%        0.040 %      0.82            27.8 mV/%
+  R2a, y (28 units)     16.6 mV/%        0.054 %      0.90            22.3 mV/%
+  R2b, y (52 units)     23.7 mV/%        0.040 %      0.94            31.7 mV/%
+  R1 (8 units)          3.7 mV/%         0.101 %      0.37            3.3 mV/%
+  R3 (13 units)         8.0 mV/%         0.079 %      0.64            9.2 mV/%
+  M1 (8 units)          1.15 mV/mV       0.211 mV     0.24            1.56 mV/mV
+  M2 (8 units)          3.23 mV/mV       0.211 mV     0.68            4.41 mV/mV
+  M3 (8 units)          2.07 mV/mV       0.211 mV     0.44            2.83 mV/mV
+  cascodes, each        0.024 mV/mV      2.09 mV      0.06 together
+  Q1                    7.6 mV/mV        0.076 mV     0.58
+  Q2 group              6.9 mV/mV        0.027 mV     0.19
+  trim quantisation     12.8             0.132 mV     1.69            13.5
+  ====================  ===============  ===========  ==============  =================
+
+  The groups add up to 2.8 mV at tt (2.2 mV without the quantisation), against 4.20 mV
+  measured on 21 samples at tt and 5.38 mV on 13 samples at ss_cold (``mismatch``, third
+  attempt, both runs stopped early); taking the quantisation out of each sample leaves
+  3.77 and 5.18 mV. So about 3 mV at tt comes from something that this list does not
+  perturb, and every sensitivity grows by about a third at ss_cold. The tap dividers
+  were the largest listed term before this attempt (4.8 mV of the 5.48 mV with R2 on
+  plain chains of 7 and 13 units), so R2 now has four times the area, and M2 against M1
+  was the next (1.3 mV with four source units a branch), so the branches now have eight.
+  The unaccounted part was not found in this session; the next step is to perturb the
+  groups outside the core (the amplifier's input pair against its trim, the switches)
+  one at a time in the same way.

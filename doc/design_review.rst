@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a second
 set of cases was found later by reading the plan and the specification. This table keeps
 each finding with the test or run that now covers it. Results name the run that made them:
-``sim`` is ``signoff sim signoff/selfcal_ref.toml BENCH --corner C`` on the schematic,
+``sim`` is ``signoff sim signoff/selfcal_ref.toml BENCH --corner C`` (on the schematic
+until the core was drawn, on the extracted core since, except where ``--schematic`` is
+said),
 ``run`` is the whole ``signoff run``, and ``own`` is ``tests/run_own_tests.sh``.
 
 Findings of the plan's review
@@ -183,26 +185,101 @@ Findings of the first circuit's review
    * - 14
      - During reset and the settle wait the code was 0 and HOLD preset OUT onto GH, so the
        amplifier drove its full unbalance into the held gate: VREF 0.605 V at tt and
-       0.547 V at ss_cold while held.
+       0.547 V at ss_cold while held, and GH gave the core 7 to 17 % less than its run
+       current.
      - serious
-     - The code rests at mid-scale through reset and the settle wait. Not fixed yet: GH
-       still gives the core less than its run current, so the held VREF stays low.
-     - Read from the whole-circuit trials' waveforms (VREF between release and the
-       search).
-     - Held VREF 0.744 V (tt), 0.666 V (ss_cold), 0.803 V (ff_hot) in trials X_tt, X_ss and
-       X_ff. Open in ``signoff/pending`` (``vref-held``).
+     - The code rests at mid-scale through reset and the settle wait. GH is now the gate
+       of a replica core balanced by its own amplifier, and HOLD presets OUT onto GHC, a
+       copy of GH, so the held gate no longer sees the amplifier.
+     - ``held`` (rows ``vref_held_bias`` and ``held_current`` at -40, 27 and 125 C);
+       ``startup`` prints VREF's lowest and highest value from the end of the ramp until
+       CAL falls (row ``vref_held``).
+     - Held DC state within 0.71 to 1.28 % of 0.8 V and the held current within 1.85 to
+       2.16 % of the run current at every corner and temperature (sim ``held``). From
+       the end of the supply ramp it is not met: 0.725 V at tt and 0.882 V at ff_hot at the
+       end of the 50 us ramp, and a start-up overshoot to 1.53 V after the 1 us ramp at
+       ss_cold (sim ``startup``, one run a corner). Open in ``signoff/pending``
+       (``vref_held``).
    * - 15
      - At ss_cold the core's sources keep 0.27 V against a saturation voltage of 0.25 V, so
        the branch ratio follows the cascodes' threshold mismatch.
      - serious
-     - Not fixed yet; it goes with the mismatch budget and the third sizing of the core.
-     - None yet.
-     - Open in ``signoff/pending`` (``review-source-headroom``).
+     - The cascode gate PC is 0.31 V deeper than the sources' gate (MPC W1 L16), so the
+       sources keep 0.19 V above saturation at ss_cold and the cascodes 0.27 V.
+     - ``budget`` prints ``source_margin_v`` and ``cascode_margin_v`` (``make
+       mismatch-budget``, on the schematic core, since its device names do not survive
+       extraction) and VREF's shift for 1 mV on each cascode.
+     - 0.191 V and 0.278 V at ss_cold, 0.217 V and 0.307 V at tt (sim ``budget``); a
+       cascode's 1 mV moves VREF by 0.04 mV at most, against 4.7 mV for a source branch.
+       The mismatch run at ss_cold gave 5.38 mV on 13 samples (sim ``mismatch --samples
+       30``, stopped), still over 5 mV (``sigma`` in ``signoff/pending``).
    * - 16
      - A DAC unit of W1 L16 at about 7 nA mismatches by about 2.4 %, so the step at the 31
        to 32 transition has a sigma near 19 % of a step, which the dac rows, run without
        mismatch, do not see; at ss_cold ``line_ends`` drives the code to 0 and 63.
      - serious
-     - Not fixed yet.
-     - None yet.
-     - Open in ``signoff/pending`` (``review-dac-mismatch``).
+     - Units of W4 L16 (about 1.2 %), and the top three bits as seven equal segments of
+       eight units through a thermometer decoder, so a carry swaps at most 15 units. The
+       ``line_ends`` injection is now DAC units copying the DAC's own reference, scaled so
+       that the code lands near 6 and 57.
+     - ``dac_lsb_samples`` and ``dac_range_samples`` (the dac bench on 5 mismatch samples
+       at tt); ``make dac-samples`` for 30.
+     - On 5 samples at tt the largest step is 0.432 to 0.454 mV and the range 26.1 to
+       27.0 mV (sim ``dac --samples 5``, extracted core). The 30-sample run was not made
+       (``dac-samples`` in ``signoff/pending``).
+   * - 17
+     - At ff_hot the closed loop did not settle at codes 0 and 1: VREF relaxed between 0.62
+       and 1.1 V, because the end code's offset took the core to 76 % of its current and
+       the core start-up circuit fired.
+     - serious
+     - The DAC step, and so the end code's excursion, is now about 0.43 mV (previous
+       row and the next).
+     - ``loop`` takes a ``code`` parameter; row ``phase_margin_codes`` at codes 0 and 63;
+       ``dac`` at every corner.
+     - Phase margin 72.4 to 81.7 deg at codes 0 and 63 and 73.1 to 80.2 deg at code 32
+       over the three corners; the dac rows met at every corner, largest step 0.430 to
+       0.433 mV, smallest 0.415 to 0.425 mV, range 26.4 to 26.9 mV (sim ``loop``, sim
+       ``dac``, extracted core). The margin of code 0 against the start-up circuit's
+       release point was not measured.
+   * - 18
+     - IREF rose 9.2 % from 1.62 to 1.98 V, so a large trim moved with the supply
+       (``line_trimmed`` 7.8 to 17.0 mV), and the DAC step spread from 0.387 to 0.50 mV
+       over the corners.
+     - serious
+     - IREF is a cascoded copy of the replica core's gate; the amplifier's input units and
+       the beta multiplier's copy are W20, which halves their inversion level.
+     - Rows ``iref_line`` (line bench at both temperature ends), ``line_trimmed`` with the
+       injection scaled so that the code lands near 6 and 57, and ``psr_trimmed`` on the
+       same parts at 1.62 V.
+     - IREF moves 0.19 to 0.29 %; ``line_trimmed`` 0.02 to 0.34 mV at codes 4 to 7 and 57;
+       ``psr_trimmed`` 46.4 to 58.0 dB (sim ``line``, ``line_ends``, ``psr`` at every
+       corner, extracted core).
+   * - 19
+     - The DC benches printed the branch current as VREF over the nominal R3 (4.39 uA at
+       ss_cold where the branch carries 3.79 uA), and a probe on a core device does not
+       survive extraction.
+     - minor
+     - A resistor unit of the bench's own at VREF/13 carries the branch current; its
+       current is printed.
+     - Known-answer cases of the line, line_ends, psr, held, loop, drift and mismatch
+       benches.
+     - ``own``: 33 passed, 0 failed.
+   * - 20
+     - In the DC trim search an operating point can land on a false state: a tt mismatch
+       sample took code 48 and then ran at VREF 1.74 V, and the replica's hy went to
+       -2650 V without a nodeset.
+     - serious
+     - Every DC bench gives the replica's nodes a nodeset. The false state of the search
+       is not fixed.
+     - ``mismatch`` on 30 samples.
+     - One tt sample of 22 (sim ``mismatch``); open in ``signoff/pending``
+       (``dc-search-op``).
+   * - 21
+     - The second circuit doubles the cost of a whole-circuit run (1115 to 1272 CPU-s in
+       single runs on a busy machine, against 502 to 634 in CI run 2), past the budget of
+       12 CPU-minutes a run and 180 for ``make test``.
+     - serious
+     - Not fixed; sign-off runs six benches at a time so that CI keeps inside two hours
+       on this machine.
+     - CI prints ``make test``'s CPU time and every run's ``cpu_s``.
+     - Open in ``signoff/pending`` (``cpu-budget``).

@@ -13,11 +13,12 @@ C {iopin.sym} -600 160 0 0 {name=p_HOLD lab=HOLD}
 C {iopin.sym} -600 200 0 0 {name=p_HOLDB lab=HOLDB}
 C {iopin.sym} -600 240 0 0 {name=p_G lab=G}
 C {iopin.sym} -600 280 0 0 {name=p_GH lab=GH}
-C {iopin.sym} -600 320 0 0 {name=p_OUT lab=OUT}
-C {iopin.sym} -600 360 0 0 {name=p_TX lab=TX}
-C {iopin.sym} -600 400 0 0 {name=p_TY lab=TY}
-C {iopin.sym} -600 440 0 0 {name=p_INP lab=INP}
-C {iopin.sym} -600 480 0 0 {name=p_INN lab=INN}
+C {iopin.sym} -600 320 0 0 {name=p_GHC lab=GHC}
+C {iopin.sym} -600 360 0 0 {name=p_OUT lab=OUT}
+C {iopin.sym} -600 400 0 0 {name=p_TX lab=TX}
+C {iopin.sym} -600 440 0 0 {name=p_TY lab=TY}
+C {iopin.sym} -600 480 0 0 {name=p_INP lab=INP}
+C {iopin.sym} -600 520 0 0 {name=p_INN lab=INN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,7 +115,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=GH}
+C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=GHC}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {W1 L0.15: OUT is only tens of fF} 670 300 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 260 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1
@@ -123,7 +124,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 0 {name=l45 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 980 230 0 0 {name=l47 sig_type=std_logic lab=GH}
+C {lab_pin.sym} 980 230 0 0 {name=l47 sig_type=std_logic lab=GHC}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {W2 L0.15 partner} 990 300 0 0 0.16 0.16 {}
 C {devices/capa.sym} 1280 260 0 0 {name=CW1 m=1 value=20f footprint=1206 device=wire}

@@ -177,7 +177,7 @@ C {lab_pin.sym} 1780 750 0 0 {name=l70 sig_type=std_logic lab=BIASN}
 C {lab_pin.sym} 1820 780 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 750 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {sink unit, 0.5 uA for CASCP} 1780 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MIP1 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MIP1 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -185,11 +185,11 @@ C {lab_pin.sym} 20 1070 0 0 {name=l73 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 1100 0 0 {name=l74 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 1130 0 0 {name=l75 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 1100 0 0 {name=l76 sig_type=std_logic lab=TAIL}
-T {4 x W=10 L=2 a side (MIP1 to MIP4), 0.5 uA each.
+T {4 x W=20 L=2 a side (MIP1 to MIP4), 0.5 uA each.
 The bias block copies this device, its density
-and its body on TAIL. W gives gm/Id near 16 at tt
-and 80 um2 a side for matching} -20 1150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MIP2 L=2 W=10 nf=1 mult=1
+and its body on TAIL. W=20 rather than 10 halves the
+inversion level, so the DAC step drifts less hot and cold} -20 1150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MIP2 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 320 1070 0 0 {name=l77 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 1100 0 0 {name=l78 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 320 1130 0 0 {name=l79 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 1100 0 0 {name=l80 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=MIP3 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=MIP3 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 620 1070 0 0 {name=l81 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 580 1100 0 0 {name=l82 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 1130 0 0 {name=l83 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 620 1100 0 0 {name=l84 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=MIP4 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=MIP4 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MIN1 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MIN1 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1180 1100 0 0 {name=l90 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 1130 0 0 {name=l91 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1220 1100 0 0 {name=l92 sig_type=std_logic lab=TAIL}
 T {matches MIP1 to MIP4} 1180 1150 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MIN2 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=MIN2 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1520 1070 0 0 {name=l93 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1480 1100 0 0 {name=l94 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1520 1130 0 0 {name=l95 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1520 1100 0 0 {name=l96 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=MIN3 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=MIN3 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1820 1070 0 0 {name=l97 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1780 1100 0 0 {name=l98 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1820 1130 0 0 {name=l99 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 1820 1100 0 0 {name=l100 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1100 0 0 {name=MIN4 L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1100 0 0 {name=MIN4 L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -73,6 +73,18 @@ proc chain {prefix count a b reason} {
     }
 }
 
+# a chain of stages from a to b, each stage two units in parallel, for four times the
+# area of a plain chain of half the count
+proc pairs {prefix count a b reason} {
+    set previous $a
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $b : "${prefix}_$i"}]
+        unit ${prefix}${i}A $previous $next $reason
+        unit ${prefix}${i}B $previous $next $reason
+        set previous $next
+    }
+}
+
 proc pnp {name c b e reason} {
     device sky130_fd_pr/pnp_05v5.sym \
         "name=$name model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X" \

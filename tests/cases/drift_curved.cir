@@ -4,6 +4,9 @@
 * expect vref_max_v 0.799975 0.001
 .param vdd=1.8
 * from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
+* branch probe: its unit as a plain 14.13 kOhm
+* from_bench BIPROBE VIPROBE
+RIPROBE iprobe 0 14.13k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
 Vout out 0 0.2

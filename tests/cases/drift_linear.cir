@@ -2,8 +2,12 @@
 * expect trim_code 39 0
 * expect box_ppm 24.990 0.5
 * expect vref_min_v 0.79866 0.01
+* expect cal_ibranch_ua 4.3552 0.1
 .param vdd=1.8
 * from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
+* branch probe: its unit as a plain 14.13 kOhm
+* from_bench BIPROBE VIPROBE
+RIPROBE iprobe 0 14.13k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
 Bout out 0 V = ((v(trim5) > 0.9) * 32 + (v(trim4) > 0.9) * 16 + (v(trim3) > 0.9) * 8

@@ -2,10 +2,14 @@
 * expect pm_deg 51.90 1
 * expect loop_sign 1 0
 * expect loop_gain_lf_db 60 0.5
+* expect ibranch_ua 3.79 1
 .subckt fake_core
 Vty ty 0 0.45
 Vtx tx 0 0.45
 .ends
+* the branch probe's unit, 3.79 uA at VREF/13
+* from_bench BIPROBE VIPROBE
+RIPROBE iprobe 0 16.237k
 XDUT fake_core
 Vref vref 0 0.8
 Gdrv g 0 n2 0 1m

@@ -1,12 +1,12 @@
-# bias_bm: constant-gm bias, VBG/R reference current and held core gate
-port VDD VSS IBP IREF GH
+# bias_bm: constant-gm bias, held core gate from a replica core, and the DAC reference
+port VDD VSS IBP IREF GH GHC
 
 # beta multiplier, PMOS copy of the amplifier input device
 for {set u 1} {$u <= 2} {incr u} {
-    mos pfet_01v8_lvt MA_$u 10 2 A A VDD VDD "input device unit: lvt W10 L2 at 0.5 uA, as in the amplifier"
+    mos pfet_01v8_lvt MA_$u 20 2 A A VDD VDD "input device unit: lvt W20 L2 at 0.5 uA, as in the amplifier; W20 halves the inversion level, so the DAC step moves less with temperature"
 }
 for {set u 1} {$u <= 16} {incr u} {
-    mos pfet_01v8_lvt MB_$u 10 2 B A SB SB "unit $u of sixteen, K = 8; body on its source"
+    mos pfet_01v8_lvt MB_$u 20 2 B A SB SB "unit $u of sixteen, K = 8; body on its source"
 }
 chain RB_ 8 VDD SB "RB: 8 units, 113 kOhm for about 1 uA"
 mos nfet_01v8 MNA 2 4 A B VSS VSS "W2 L4 mirror"
@@ -20,28 +20,66 @@ mos nfet_01v8 MSI 1 1 A START VSS VSS "W1 L1 injector into the PMOS gates"
 # amplifier bias out
 mos nfet_01v8 MNI 2 4 IBP B VSS VSS "W2 L4: 1 uA into the amplifier's diode"
 
-# VEB/R loop: M5 and M6 at equal current put VEB across RE
-mos pfet_01v8_lvt M3V 16 2 D5 P2 VDD VDD "lvt W16 L2: weak inversion for headroom at ss_cold"
-mos pfet_01v8_lvt M4V 16 2 P2 P2 VDD VDD "lvt W16 L2 diode"
-mos nfet_01v8_lvt M5V 8 2 D5 D5 E VSS "lvt W8 L2 diode above the pnp"
-mos nfet_01v8_lvt M6V 8 2 P2 D5 F VSS "lvt W8 L2, matches M5V"
-pnp QV VSS VSS E "one unit"
-chain RE_ 30 F VSS "RE: 30 units, 424 kOhm for 1.65 uA"
-mos pfet_01v8_lvt MTR 0.5 2 D5 A VDD VDD "trickle of about 60 nA from the beta multiplier, starts the loop"
+# replica core: the core's sources, cascodes, pnps and resistors, balanced by its own
+# amplifier, so GH is the gate that gives the core its run current at any corner and supply
+foreach branch {1 2} drain {hs1 hs2} {
+    for {set u 1} {$u <= 8} {incr u} {
+        mos pfet_01v8_lvt MH${branch}_$u 5 18 $drain GH VDD VDD "core source unit, eight a branch as in the core"
+    }
+}
+mos pfet_01v8_lvt MH1C 8 1 hx HPC hs1 VDD "as the core's cascode"
+mos pfet_01v8_lvt MH2C 8 1 hy HPC hs2 VDD "as the core's cascode"
+pnp QH1 VSS VSS hx "one unit"
+for {set u 1} {$u <= 8} {incr u} {
+    pnp QH2_$u VSS VSS he2 "unit $u of eight"
+}
+chain RH1_ 2 hy he2 "R1: as the core"
+chain RH2X_ 20 hx VSS "R2: as the core, without the tap"
+chain RH2Y_ 20 hy VSS "R2: as the core, without the tap"
 
-# reference current to the DAC, from the held gate
-mos pfet_01v8_lvt MRG_1 2.2 18 RG GH VDD VDD "W2.2, two L18 in series: about 0.22 of the core unit current"
-mos pfet_01v8_lvt MRG_2 2.2 18 IREF GH RG VDD "upper half of the L36 stack, the kit has no lvt above L20"
+# replica cascode bias, as the core's
+mos pfet_01v8_lvt MH4_1 5 18 hpcn GH VDD VDD "core source unit"
+mos pfet_01v8_lvt MH4_2 5 18 hpcn GH VDD VDD "core source unit"
+mos nfet_01v8 MHN1 2 4 hpcn hpcn VSS VSS "W2 L4 diode"
+mos nfet_01v8 MHN2 2 4 HPC hpcn VSS VSS "W2 L4 mirror"
+mos pfet_01v8_lvt MHPC 1 16 HPC HPC VDD VDD "as the core's MPC"
 
-# held gate for the core, same mix
-mos pfet_01v8_lvt MGP_1 10 2 SUM A VDD VDD "PTAT part, a copy of an MA unit"
-mos pfet_01v8_lvt MGP_2 10 2 SUM A VDD VDD "PTAT part, a copy of an MA unit"
-mos pfet_01v8_lvt MGV 8 2 SUM P2 VDD VDD "CTAT part, half of the loop current"
-mos nfet_01v8 MNS 4 4 SUM SUM VSS VSS "W4 L4 diode"
-mos nfet_01v8 MNG 4 4 GH SUM VSS VSS "W4 L4 mirror into the replica"
-mos pfet_01v8_lvt MGH_1 5 18 GH GH VDD VDD "replica of a core source unit"
-mos pfet_01v8_lvt MGH_2 5 18 GH GH VDD VDD "replica of a core source unit"
+# replica bias from the PMOS gate A: A carries eighteen wide gates, so one more does not slow
+# the beta multiplier's start, where a load on its small NMOS gate B did
+mos pfet_01v8_lvt MHQ 10 2 hq A VDD VDD "lvt W10 L2: half an MA unit, about 0.25 uA"
+mos nfet_01v8 MHQN 2 4 hq hq VSS VSS "W2 L4 diode"
+
+# replica amplifier: NMOS pair on hx and hy, loads on VDD so that both drains follow the
+# supply as GH does and the balance does not move with it
+mos nfet_01v8 MHT 2 4 htail hq VSS VSS "W2 L4 mirror: 0.25 uA tail"
+mos nfet_01v8_lvt MHA 8 2 hda hy htail VSS "lvt W8 L2: low VGS, the inputs sit at 0.5 V when hot"
+mos nfet_01v8_lvt MHB 8 2 GH hx htail VSS "lvt W8 L2, matches MHA"
+mos pfet_01v8_lvt MHLA 2 8 hda hda VDD VDD "lvt W2 L8 load diode"
+mos pfet_01v8_lvt MHLB 2 8 GH hda VDD VDD "lvt W2 L8 load"
+
+# replica start-up: pulls GH down while a source unit copy carries less than an eighth
+# of MHQ's current, about 6 % of its own
+mos pfet_01v8_lvt MHS 5 18 hsense GH VDD VDD "core source unit"
+mos nfet_01v8 MHR 1 16 hsense hq VSS VSS "W1 L16: an eighth of MHQN, which runs PTAT"
+mos pfet_01v8 MHIP 0.42 2 hstart hsense VDD VDD "W0.42 L2 inverter"
+mos nfet_01v8 MHIN 0.42 2 hstart hsense VSS VSS "W0.42 L2 inverter"
+mos nfet_01v8 MHPD 1 2 GH hstart VSS VSS "W1 L2 pull-down, L2 for low leakage hot"
+
+# copy of GH for the amplifier preset, so that the amplifier's unbalance during HOLD
+# never reaches the core's gate
+mos pfet_01v8_lvt MGC_1 5 18 gc1 GH VDD VDD "two source units in series: half the unit current"
+mos pfet_01v8_lvt MGC_2 5 18 gcn GH gc1 VDD "lower half of the stack"
+mos nfet_01v8 MNC 2 4 gcn gcn VSS VSS "W2 L4 diode"
+mos nfet_01v8 MNCG 2 4 GHC gcn VSS VSS "W2 L4 mirror"
+mos pfet_01v8_lvt MGHC_1 5 18 gh1 GHC VDD VDD "series pair at half current: the VSG of one unit at full"
+mos pfet_01v8_lvt MGHC_2 5 18 GHC GHC gh1 VDD "lower half of the stack"
+
+# reference current to the DAC, cascoded so that it does not move with the supply
+mos pfet_01v8_lvt MRG_1 4.4 18 RG GH VDD VDD "W4.4, two L18 in series: about 0.45 of the core unit current, 0.24 uA at tt"
+mos pfet_01v8_lvt MRG_2 4.4 18 RC GH RG VDD "lower half of the L36 stack, the kit has no lvt above L20"
+mos pfet_01v8_lvt MRC 8 1 IREF HPC RC VDD "cascode from the replica's bias"
 
 wire CW1 GH 20f
 wire CW2 IREF 10f
 wire CW3 IBP 10f
+wire CW4 GHC 10f

@@ -1,5 +1,5 @@
 # cal_switch: run and calibration connections
-port VDD VSS CAL CALB HOLD HOLDB G GH OUT TX TY INP INN
+port VDD VSS CAL CALB HOLD HOLDB G GH GHC OUT TX TY INP INN
 
 # amplifier inputs: TY in run, TX in CAL; INN always on TX through a matching gate
 mos nfet_01v8 MN1 1 0.5 INP CALB TY VSS "W1 L0.5: no DC current, L0.5 halves the charge kick"
@@ -15,9 +15,10 @@ mos pfet_01v8 MP4 4 0.15 G CAL OUT VDD "W4 L0.15 partner, G sits high"
 mos nfet_01v8 MN5 2 0.15 G CAL GH VSS "W2 L0.15 as MN4"
 mos pfet_01v8 MP5 4 0.15 G CALB GH VDD "W4 L0.15 partner"
 
-# OUT preset to GH before each decision
-mos nfet_01v8 MN6 1 0.15 OUT HOLD GH VSS "W1 L0.15: OUT is only tens of fF"
-mos pfet_01v8 MP6 2 0.15 OUT HOLDB GH VDD "W2 L0.15 partner"
+# OUT preset before each decision, onto the copy of GH: the amplifier's unbalance pulls
+# the copy, and the held core gate stays put
+mos nfet_01v8 MN6 1 0.15 OUT HOLD GHC VSS "W1 L0.15: OUT is only tens of fF"
+mos pfet_01v8 MP6 2 0.15 OUT HOLDB GHC VDD "W2 L0.15 partner"
 
 wire CW1 G 20f
 wire CW2 INP 5f

@@ -1,0 +1,141 @@
+* budget: VREF against a small shift of each matched group, for the mismatch budget
+.include $ROOT/spice/ref_analog.spice
+
+VDD vdd 0 {vdd}
+* CAL is high for the search and falls at 2 us in every transient
+VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
+VHOLD hold 0 0
+VT5 trim5 0 0
+VT4 trim4 0 0
+VT3 trim3 0 0
+VT2 trim2 0 0
+VT1 trim1 0 0
+VT0 trim0 0 0
+XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
+
+* next stage: the ADC's reference buffer input
+XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+CLREF vref 0 200f
+
+Vpar supply_level 0 {vdd}
+
+* The resistor model's behavioural body can give an operating point of gigavolts, so the
+* core's and its replica's nodes are started near their values.
+.nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
+.nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
+
+* shunts that lower one resistor segment by 0.1 %, open until altered
+RSXA xdut.xcore.x xdut.tx 1e15
+RSXB xdut.tx 0 1e15
+RSYA xdut.xcore.y xdut.ty 1e15
+RSYB xdut.ty 0 1e15
+RS1 xdut.xcore.y xdut.xcore.e2 1e15
+RS3 vref 0 1e15
+
+.control
+set num_threads=1
+option reltol=1e-5 rshunt=1e12
+let supply = @vpar[dc]
+
+* trim search in CAL mode: keep a bit while OUT stays above GH
+let code = 0
+foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $&supply
+  op
+  if v(out) lt v(gh)
+    alter vt$bit dc = 0
+  else
+    let code = code + 2^$bit
+  end
+end
+echo "trim_code = $&code"
+
+* vectors kept in the const plot, so that they outlive each transient
+setplot const
+let unit = 14.13e3
+let base = vector(2)
+let counts = vector(6)
+let counts[0] = 7
+let counts[1] = 13
+let counts[2] = 7
+let counts[3] = 13
+let counts[4] = 2
+let counts[5] = 13
+let k = vector(2)
+
+* run mode at the found code, with the source and cascode headroom
+save v(vref) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 50n 25u
+meas tran vbase avg v(vref) from=20u to=25u
+let base[0] = vbase
+let last = length(time) - 1
+let value = @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+echo "source_margin_v = $&value"
+let value = @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
+echo "cascode_margin_v = $&value"
+
+* resistor segments, each lowered by 0.1 %: VREF change in mV for 1 %
+foreach shunt rsxa rsxb rsya rsyb rs1 rs3
+  let value = 999 * counts[k[0]] * unit
+  alter $shunt = $&value
+  tran 50n 25u
+  meas tran vnew avg v(vref) from=20u to=25u
+  let value = -10 * 1000 * (vnew - base[0])
+  echo "$shunt = $&value"
+  alter $shunt = 1e15
+  let k[0] = k[0] + 1
+end
+
+* each source branch's four units 1 mV higher in threshold: VREF change in mV for 1 mV
+foreach branch 1 2 3
+  if $branch = 1
+    set units = ( @m.xdut.xcore.xm1_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
+  end
+  if $branch = 2
+    set units = ( @m.xdut.xcore.xm2_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
+  end
+  if $branch = 3
+    set units = ( @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
+  end
+  foreach dev $units
+    let value = $dev + 1e-3
+    alter $dev = $&value
+  end
+  tran 50n 25u
+  meas tran vnew avg v(vref) from=20u to=25u
+  let value = 1000 * (vnew - base[0])
+  echo "m$branch = $&value"
+  foreach dev $units
+    let value = $dev - 1e-3
+    alter $dev = $&value
+  end
+end
+
+* each cascode 1 mV higher in threshold: VREF change in mV for 1 mV
+foreach dev @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  let value = $dev + 1e-3
+  alter $dev = $&value
+  tran 50n 25u
+  meas tran vnew avg v(vref) from=20u to=25u
+  let value = 1000 * (vnew - base[0])
+  echo "cascode = $&value"
+  let value = $dev - 1e-3
+  alter $dev = $&value
+end
+
+* emitter areas 1 % larger, Q1 alone and then the Q2 group: VREF change in mV for 1 %
+alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
+tran 50n 25u
+meas tran vnew avg v(vref) from=20u to=25u
+let value = 1000 * (vnew - base[0])
+echo "q1 = $&value"
+alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1
+foreach dev @q.xdut.xcore.xq2_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_4.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_6.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_7.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_8.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area]
+  alter $dev = 1.01
+end
+tran 50n 25u
+meas tran vnew avg v(vref) from=20u to=25u
+let value = 1000 * (vnew - base[0])
+echo "q2 = $&value"
+.endc
+.end

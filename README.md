@@ -13,14 +13,15 @@ trim step.
  VDD ──┬──────────────────────┬─────────────────────────────┬──────────────────────┐
        │ bias_bm              │ bgr_core                    │ ea_fc                │
        │ beta multiplier,     │ M1 M2 M3 (lvt, cascoded)    │ PMOS-input folded    │
-       │ VEB/R loop, start-up │ x: Q1 ∥ R2a-TX-R2b          │ cascode, INP INN     │
+       │ replica core, start- │ x: Q1 ∥ R2a-TX-R2b          │ cascode, INP INN     │
+       │ up                   │                             │                      │
        │ IBP ─────────────────┼─────────────────────────────┼─► bias               │
        │ IREF ──► trim_dac ───┼─────────────────────────────┼─► FP, FN             │
-       │ GH (held core gate)  │ y: R1-Q2(8) ∥ R2a-TY-R2b    │ OUT                  │
+       │ GH, GHC (held gate)  │ y: R1-Q2(8) ∥ R2a-TY-R2b    │ OUT                  │
        │                      │ M3 ─► VREF ─► R3            │                      │
        │                      │ core_startup on G           │                      │
        └──────────────────────┴─────────────────────────────┴──────────────────────┘
- cal_switch  run: INP ← TY, INN ← TX, G ← OUT    CAL: INP, INN ← TX, G ← GH, OUT ← GH while HOLD
+ cal_switch  run: INP ← TY, INN ← TX, G ← OUT    CAL: INP, INN ← TX, G ← GH, OUT ← GHC while HOLD
  cmp_sa      StrongARM and SR latch, OUT against GH, clocked by CMPCLK ─► CMP
  cal_sar     CLK RST_N CMP ─► TRIM5..TRIM0, CAL, HOLD, CMPCLK, DONE
 ```
@@ -28,7 +29,17 @@ trim step.
 The leaves are xschem schematics in `xschem/` (five of them typed out by
 `xschem/leafgen.tcl` from the device lists in `xschem/src/`), the levels above are
 hand-written SPICE in `spice/`, and the logic is SystemVerilog in `rtl/`, synthesised by
-Yosys and written as the kit's transistor-level cells by OpenROAD.
+Yosys and written as the kit's transistor-level cells by OpenROAD. The core `bgr_core` is
+drawn by the Magic script `layout/bgr_core.tcl` (below), and every sign-off row simulates
+it extracted with capacitance only; the other blocks are simulated as schematics with
+estimated wire loads.
+
+![bgr_core as drawn, 299 x 348 um](doc/bgr_core_layout.png)
+
+GH, the gate that holds the core during calibration, comes from a replica of the core
+balanced by its own small amplifier, so the held core runs within about 2 % of its run
+current at every corner, and IREF, the DAC's reference, is a cascoded copy of it that
+moves less than 0.3 % over the supply range.
 
 ## Ports
 
@@ -60,9 +71,11 @@ calibration; without a clock the macro stays held with CAL high.
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 2 below, on a clean clone of this commit's circuit, with every
-analog block on the schematic, because no layout is drawn yet. "Not measured" marks the
-rows whose parts are not built.
+`make test` in CI run 2 below, on the first circuit (7f864c5), with every analog block on
+the schematic. The second circuit (replica-core bias, a DAC with segmented top bits, a
+larger core drawn and extracted) has changed most figures; its runs so far are named in
+`doc/design_notes.rst` and `doc/design_review.rst`, and the next CI run's table replaces
+this one. "Not measured" marks the rows whose parts are not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,20 +115,27 @@ Rows not yet met, and parts not yet built, are listed with their reasons in
 | command | what it does |
 |---|---|
 | `make` | the main job: netlists, logic, and the whole-circuit power-up at tt with a 50 us ramp, printing VREF, the trim code, the residual offset, the time CAL fell and the time DONE rose |
-| `make test` | the test command: the project's own short tests (`tests/run_own_tests.sh`), then `signoff run signoff/selfcal_ref.toml` |
+| `make test` | the test command: the project's own short tests (`tests/run_own_tests.sh`), then `signoff run` on `signoff/bgr_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/selfcal_ref.toml` |
 | `make test-logic`, `make test-logic-spice` | the calibration logic alone: in Icarus on the RTL and the kit-cell netlist (part of `make test`), and as the kit's transistor-level cells at tt, ss_cold and ff_hot (outside `make test`: about 11 CPU-minutes; last run on this commit's logic: right code and DONE time at all three, 217 to 227 CPU-s each) |
+| `make layout`, `make layout-png` | draw `bgr_core` in Magic into `build/layout`, and its picture `doc/bgr_core_layout.png` |
 | `make op-from-zero`, `make supply-dip`, `make sensitivity`, `make res-unit` | recorded runs of the design review |
+| `make mismatch-budget`, `make mismatch-devices` | VREF against a small shift of each matched group, and the kit's mismatch of single device pairs |
+| `make dac-samples`, `make crossings`, `make resistor-tc` | recorded runs: the DAC on 30 mismatch samples, each block's shortest bench at crossed corners, and drift with the resistor's temperature coefficient restored in a copy of the netlists |
 
 The project needs `signoff`, the sign-off command installed on this machine, beside
-ngspice, xschem, Yosys, OpenROAD, Icarus Verilog and the sky130A kit under `$PDK_ROOT`.
+ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and the sky130A
+kit under `$PDK_ROOT`.
 The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
 everything from source, runs `make test`, and prints the CPU time of `make test` and the
 `cpu_s` figure that every whole-circuit run prints (ngspice's user plus system time). The
-whole-circuit runs are memory-bound, so `make test` runs sign-off two benches at a time
-(`SIGNOFF_JOBS`). Figures of CI run 2 (7f864c5, a clean clone on the 8-core machine
+whole-circuit runs are memory-bound. The second circuit costs about twice as much a
+run (1115 to 1272 CPU-s in single `signoff sim` runs at tt, ff_hot and ss_cold with many
+other simulations on the machine), so `make test` now runs sign-off six benches at a time
+(`SIGNOFF_JOBS`) to stay inside CI's two hours, and the CPU budget (12 CPU-minutes a run,
+180 for `make test`) is missed; it stands in `signoff/pending`. Figures of CI run 2 (7f864c5, a clean clone on the 8-core machine
 with ../shared beside it and an empty HOME, 2026-12-25): `make test` 153.1 CPU-minutes,
 77 minutes of wall time, 27 passed, 0 failed, SIGNOFF OPEN. Each whole-circuit run simulates
 the ramp and 105 us after reset release:
