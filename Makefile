@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
-        res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings \
+        res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings step \
         check-blocks clean
 
 # main job: whole-circuit power-up at tt
@@ -78,6 +78,10 @@ mismatch-devices:
 # DAC steps and range on 30 mismatch samples, about 3 CPU-hours
 dac-samples: netlists
 	signoff sim -j 2 $(CONFIG) dac --corner tt --samples 30 --out build/dac_samples
+
+# VREF's response to one trim step in the closed loop, at every corner
+step: netlists layout
+	signoff sim -j 3 $(CONFIG) step --corner tt,ss_cold,ff_hot --samples 0 --out build/step
 
 # drift with the resistor's temperature coefficient restored in a copy of the netlists
 resistor-tc: netlists

@@ -396,3 +396,25 @@ Mismatch budget
   The unaccounted part was not found in this session; the next step is to perturb the
   groups outside the core (the amplifier's input pair against its trim, the switches)
   one at a time in the same way.
+
+The resistor's temperature coefficient
+  ngspice drops tc1 and tc2 from the res_xhigh_po body, so every current in the
+  simulations runs flat with temperature, while VEB in silicon follows a current that
+  moves with the resistor. ``make resistor-tc`` reruns the drift bench on a copy of the
+  netlists in which every unit is a plain 14.131 kOhm resistor carrying the kit's
+  coefficients (tc2 = 2.7e-6 in both; the schematic core, since the copy is of the
+  schematic netlists):
+
+  ==================================  ======  =======  ======
+  box drift (ppm/C), second circuit   tt      ss_cold  ff_hot
+  ==================================  ======  =======  ======
+  as simulated (no tc)                35.7    34.2     37.2
+  tc1 = -1.47e-3 (reference model)    64.2    71.9     54.5
+  tc1 = -2.47e-3 (combined model)     91.2    98.0     82.0
+  ==================================  ======  =======  ======
+
+  VREF rises with temperature in both restored cases, and the combined model's value
+  brings ss_cold to within 2 % of the 100 ppm/C limit. R2/R1 was not centred on these
+  figures in this session (``resistor-tc`` in ``signoff/pending``). By hand estimate one
+  R2 stage (2.5 % of R2) moves the slope by about 35 ppm/C, so the centring is one stage
+  more CTAT weight with R3 trimmed back to 0.8 V, checked against all three rows.

@@ -39,9 +39,14 @@ Findings of the plan's review
        (``build/tian/ref_analog_tian.spice`` is written from the top by
        ``benches/tian_copy.tcl``).
      - ``loop`` (row ``phase_margin``); known-answer cases with margins of 51.90 and 72.44
-       degrees. The transient step against the AC margin is not built yet.
-     - 83.0 / 81.7 / 84.3 degrees at tt / ss_cold / ff_hot (run). Known answers 51.90 and
-       72.42 degrees (own). Step comparison open (``signoff/pending``).
+       degrees. ``step`` (``make step``): VREF's response to the code stepping from 32 to
+       33 in the closed loop, its overshoot and its 90 % time.
+     - 83.0 / 81.7 / 84.3 degrees at tt / ss_cold / ff_hot (run, first circuit); 73.1 to
+       80.2 degrees on the second (sim ``loop``, extracted core). Known answers 51.90 and
+       72.42 degrees (own). The 5.1 mV step settles without overshoot at every corner,
+       90 % in 1.9 (ss_cold) to 2.8 us (ff_hot), as a margin above 70 degrees predicts;
+       VREF first moves about 1.2 mV the wrong way as the DAC's steering switches kick
+       the folding nodes (sim ``step``, extracted core).
    * - 3
      - At 1 MHz the comparator fired on the edge that loads the next trial, and OUT needs
        1 to 3 us to cross GH.
@@ -283,3 +288,53 @@ Findings of the first circuit's review
        on this machine.
      - CI prints ``make test``'s CPU time and every run's ``cpu_s``.
      - Open in ``signoff/pending`` (``cpu-budget``).
+
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench at four crossed corners of
+``benches/crossings.toml``, on the schematic core: slow and cold at the top of the supply
+(ss, -40 C, 1.98 V, resistors and capacitors high), fast and hot at the bottom (ff,
+125 C, 1.62 V, low), and the passives against the transistors (ss, -40 C, 1.62 V with low
+passives; ff, 125 C, 1.98 V with high ones). One run each, made once outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 20
+
+   * - figure (bench)
+     - ss, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - ss, -40 C, low passives
+     - ff, 125 C, high passives
+   * - bias current error 20 us after the ramp, % (``bias_start``, limit 2)
+     - 0.0002
+     - 0.0001
+     - 0.0003
+     - 0
+   * - core VREF at balance, V (``core_balance``)
+     - 0.8032
+     - 0.8065
+     - 0.8029
+     - 0.8067
+   * - phase margin, deg (``loop``, limit 55)
+     - 74.2
+     - 81.6
+     - 78.3
+     - 79.0
+   * - held VREF error, % and held current error, % (``held``, limits 10 and 5)
+     - 0.91, 1.62
+     - 1.25, 2.39
+     - 1.43, 2.11
+     - 0.85, 2.00
+   * - largest and smallest DAC step, mV, and range, mV (``dac``, limits 0.5 and 24)
+     - 0.402, 0.396, 25.1
+     - 0.443, 0.429, 27.4
+     - 0.436, 0.428, 27.1
+     - 0.416, 0.394, 25.5
+
+Every row holds at the crossings. The smallest DAC step falls just under the 0.40 mV
+that the plan asks of the step at two of them (slow and cold at 1.98 V, fast and hot with
+high passives), while the largest stays under 0.5 mV and the range over 24 mV; it is
+listed in ``signoff/pending``. The comparator and the logic have no bench in this set,
+so they were not run at the crossings.
