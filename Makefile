@@ -50,8 +50,9 @@ own-tests: netlists logic
 # The whole-circuit runs are memory-bound: with eight benches at once on the 8-core machine
 # (CI run 1 in the README) they cost 707 to 1061 CPU-s each, with two at once (CI run 2)
 # 502 to 634. The second circuit (replica bias, larger core, drawn core) costs about twice
-# that a run, so sign-off runs six benches at a time to stay inside CI's two hours here;
-# the CPU budget for a 2-core machine is missed (signoff/pending, cpu-budget).
+# that a run (971 to 1349 in CI run 3), so sign-off runs six benches at a time to stay
+# inside CI's two hours here (80.6 minutes in CI run 3); the CPU budget for a 2-core
+# machine is missed (signoff/pending, cpu-budget).
 SIGNOFF_JOBS ?= 6
 
 # the drawn core alone first, then the macro with the core extracted

@@ -202,9 +202,9 @@ Findings of the first circuit's review
      - Held DC state within 0.71 to 1.28 % of 0.8 V and the held current within 1.85 to
        2.16 % of the run current at every corner and temperature (sim ``held``). From
        the end of the supply ramp it is not met: 0.725 V at tt and 0.882 V at ff_hot at the
-       end of the 50 us ramp, and a start-up overshoot to 1.53 V after the 1 us ramp at
-       ss_cold (sim ``startup``, one run a corner). Open in ``signoff/pending``
-       (``vref_held``).
+       end of the 50 us ramp, and after the 1 us ramp VREF is still near 0 V at the end
+       of the ramp and then overshoots as the core starts, up to 1.65 V at tt (CI run 3,
+       90 to 107 %). Open in ``signoff/pending`` (``vref_held``).
    * - 15
      - At ss_cold the core's sources keep 0.27 V against a saturation voltage of 0.25 V, so
        the branch ratio follows the cascodes' threshold mismatch.
@@ -277,12 +277,13 @@ Findings of the first circuit's review
      - Every DC bench gives the replica's nodes a nodeset. The false state of the search
        is not fixed.
      - ``mismatch`` on 30 samples.
-     - One tt sample of 22 (sim ``mismatch``); open in ``signoff/pending``
+     - One tt sample of 22 (sim ``mismatch``), the same sample of 30 in CI run 3, which
+       reads 170.8 mV for ``sigma`` (4.56 mV without it); open in ``signoff/pending``
        (``dc-search-op``).
    * - 21
-     - The second circuit doubles the cost of a whole-circuit run (1115 to 1272 CPU-s in
-       single runs on a busy machine, against 502 to 634 in CI run 2), past the budget of
-       12 CPU-minutes a run and 180 for ``make test``.
+     - The second circuit doubles the cost of a whole-circuit run (971 to 1349 CPU-s in CI
+       run 3, against 502 to 634 in CI run 2), past the budget of 12 CPU-minutes a run
+       and 180 for ``make test`` (459.5 in CI run 3).
      - serious
      - Not fixed; sign-off runs six benches at a time so that CI keeps inside two hours
        on this machine.

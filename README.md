@@ -71,40 +71,57 @@ calibration; without a clock the macro stays held with CAL high.
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 2 below, on the first circuit (7f864c5), with every analog block on
-the schematic. The second circuit (replica-core bias, a DAC with segmented top bits, a
-larger core drawn and extracted) has changed most figures; its runs so far are named in
-`doc/design_notes.rst` and `doc/design_review.rst`, and the next CI run's table replaces
-this one. "Not measured" marks the rows whose parts are not built.
+`make test` in CI run 3 below (5a313da, a clean clone). In every row the core is the
+drawn layout, extracted by Magic with capacitance only (the run's netlist folder holds
+`bgr_core.spice` as extracted); the other blocks are schematics with estimated wire
+loads, which is why signoff labels the rows "on the schematic". "Not measured" marks the
+rows whose parts are not built. The sigma row is spoiled by one sample (of 30) whose DC
+trim search landed on a false operating point and then ran at VREF 1.74 V; the other 29
+samples give 4.56 mV (`signoff/pending`, rows `sigma` and `dc-search-op`). The held-VREF
+row misses after the 1 us ramp, where VREF is still near 0 V at the end of the ramp and
+then overshoots as the core starts (up to 1.65 V at tt).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 30.794 | ppm/C | ff_hot | 26.401 | 30.794 | met on the schematic |
-| VREF box drift after calibration, stretch goal | at most 40 | 30.794 | ppm/C | ff_hot | 26.401 | 30.794 | met on the schematic (stretch) |
-| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 5.4813 | mV | tt, sigma of 30 samples | 5.4813 | 5.4813 | missed on the schematic |
-| VREF sigma after calibration, stretch goal | at most 2.5 | 5.4813 | mV | tt, sigma of 30 samples | 5.4813 | 5.4813 | missed on the schematic (stretch) |
-| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.8533 | mV | tt, sigma of 30 samples | 1.8533 | 1.8533 | measured on the schematic (stretch) |
-| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.13085 | mV | tt, sigma of 30 samples | 0.13085 | 0.13085 | measured on the schematic (stretch) |
-| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.4227 | mV | ff_hot temp=125 | 0.1271 | 0.4227 | met on the schematic |
-| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.515 | dB | ff_hot vdd=1.62 | 46.515 | 52.137 | met on the schematic |
-| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 1.2483e-07 | % | ss_cold tramp=1e-06 | 0 | 1.2483e-07 | met on the schematic |
-| phase margin of the amplifier loop through the core | at least 55 | 81.696 | deg | ss_cold | 81.696 | 84.297 | met on the schematic |
-| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 35.227 | uA | tt tramp=5e-05 | 35.227 | 35.227 | met on the schematic |
-| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 23.391 | mV | ff_hot | 23.391 | 27.951 | missed on the schematic |
-| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 53.881 | mV | ff_hot | 0.3866 | 53.881 | missed on the schematic |
-| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.2558 | mV | tt tramp=5e-05 sample 4 | 0.0627 | 0.2558 | met on the schematic |
-| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80373 | V | tt tramp=1e-06 | 0.80107 | 0.80373 | met on the schematic |
-| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.011451 | % | ss_cold tramp=1e-06 | 0 | 0.011451 | met on the schematic |
+| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 37.21 | ppm/C | ff_hot | 34.24 | 37.21 | met on the schematic |
+| VREF box drift after calibration, stretch goal | at most 40 | 37.21 | ppm/C | ff_hot | 34.24 | 37.21 | met on the schematic (stretch) |
+| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 170.85 | mV | tt, sigma of 30 samples | 170.85 | 170.85 | missed on the schematic |
+| VREF sigma after calibration, stretch goal | at most 2.5 | 170.85 | mV | tt, sigma of 30 samples | 170.85 | 170.85 | missed on the schematic (stretch) |
+| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.2777 | mV | tt, sigma of 30 samples | 1.2777 | 1.2777 | measured on the schematic (stretch) |
+| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 89.568 | mV | tt, sigma of 30 samples | 89.568 | 89.568 | measured on the schematic (stretch) |
+| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.3836 | mV | ff_hot temp=125 | 0.1088 | 0.3836 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.503 | dB | ff_hot vdd=1.62 | 46.503 | 55.095 | met on the schematic |
+| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 1.74e-06 | % | ff_hot tramp=1e-06 | 7.4921e-08 | 1.74e-06 | met on the schematic |
+| phase margin of the amplifier loop through the core | at least 55 | 73.057 | deg | ss_cold | 73.057 | 80.237 | met on the schematic |
+| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 38.863 | uA | tt tramp=5e-05 | 38.863 | 38.863 | met on the schematic |
+| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 26.447 | mV | ff_hot | 26.447 | 26.927 | met on the schematic |
+| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.433 | mV | ss_cold | 0.4296 | 0.433 | met on the schematic |
+| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.3762 | mV | tt tramp=5e-05 sample 4 | 0.1291 | 0.3762 | met on the schematic |
+| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80461 | V | ff_hot tramp=1e-06 | 0.80084 | 0.80461 | met on the schematic |
+| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.33225 | % | tt tramp=1e-06 | 0 | 0.33225 | met on the schematic |
 | real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
 | self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 17.001 | mV | ss_cold side=1 temp=-40 | 7.7993 | 17.001 | missed on the schematic |
-| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.0020389 | % | tt tramp=5e-05 | 3.3205e-05 | 0.0020389 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.7965 | V | ss_cold | 0.7965 | 0.79842 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80903 | V | tt | 0.80564 | 0.80903 | met on the schematic |
+| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.3414 | mV | ff_hot side=1 temp=125 | 0.0219 | 0.3414 | met on the schematic |
+| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.008547 | % | ss_cold tramp=1e-06 | 0.00014591 | 0.008547 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79574 | V | ss_cold | 0.79574 | 0.79955 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80963 | V | ff_hot | 0.80597 | 0.80963 | met on the schematic |
+| VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 1.276 | % | ff_hot temp=-40 | 0.71054 | 1.276 | met on the schematic |
+| core branch current held from GH against its run current at the same code | at most 5 | 2.1588 | % | ff_hot temp=125 | 1.8485 | 2.1588 | met on the schematic |
+| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.28628 | % | ff_hot temp=-40 | 0.19147 | 0.28628 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 46.405 | dB | ff_hot side=2 vdd=1.62 | 46.405 | 57.971 | met on the schematic |
+| phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 72.398 | deg | ss_cold code=63 | 72.398 | 81.7 | met on the schematic |
+| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4543 | mV | tt sample 2 | 0.4321 | 0.4543 | met on the schematic |
+| trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 26.098 | mV | tt sample 3 | 26.098 | 27.008 | met on the schematic |
+| VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 106.84 | % | tt tramp=1e-06 | 1.1816 | 106.84 | missed on the schematic |
+
+The drawn core alone (`signoff run signoff/bgr_core.toml` in the same CI run) ends in
+SIGNOFF PASS: no DRC violation in Magic's rules or the kit's KLayout deck, LVS matched
+(226 devices, 7 ports), capacitance extracted, its own row (VREF where the taps balance,
+0.8032 to 0.8070 V) met at the three corners, and the planted layout fault caught.
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints. The design review and its results are in
@@ -131,29 +148,31 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
 everything from source, runs `make test`, and prints the CPU time of `make test` and the
 `cpu_s` figure that every whole-circuit run prints (ngspice's user plus system time). The
-whole-circuit runs are memory-bound. The second circuit costs about twice as much a
-run (1115 to 1272 CPU-s in single `signoff sim` runs at tt, ff_hot and ss_cold with many
-other simulations on the machine), so `make test` now runs sign-off six benches at a time
-(`SIGNOFF_JOBS`) to stay inside CI's two hours, and the CPU budget (12 CPU-minutes a run,
-180 for `make test`) is missed; it stands in `signoff/pending`. Figures of CI run 2 (7f864c5, a clean clone on the 8-core machine
-with ../shared beside it and an empty HOME, 2026-12-25): `make test` 153.1 CPU-minutes,
-77 minutes of wall time, 27 passed, 0 failed, SIGNOFF OPEN. Each whole-circuit run simulates
-the ramp and 105 us after reset release:
+whole-circuit runs are memory-bound. The second circuit about doubles the cost of a run,
+so `make test` runs sign-off six benches at a time (`SIGNOFF_JOBS`) to stay inside CI's
+two hours on this machine, and the CPU budget (12 CPU-minutes a run, 180 for `make test`)
+is missed; it stands in `signoff/pending`. Figures of CI run 3 (5a313da, a clean clone on
+the 8-core machine with ../shared beside it and an empty HOME, 2026-12-25): `make test`
+459.5 CPU-minutes, 80.6 minutes of wall time, 34 passed, 0 failed, SIGNOFF PASS for
+`bgr_core` and SIGNOFF OPEN for `selfcal_ref`. Each whole-circuit run simulates the ramp
+and 105 us after reset release:
 
-| run (corner, ramp, mismatch sample) | cpu_s |
-|---|---|
-| ff_hot_tramp_1e-06 | 603 |
-| ff_hot_tramp_5e-05 | 604 |
-| ss_cold_tramp_1e-06 | 634 |
-| ss_cold_tramp_5e-05 | 627 |
-| tt_tramp_1e-06 | 502 |
-| tt_tramp_5e-05 | 504 |
-| tt_tramp_5e-05_sample_1 | 576 |
-| tt_tramp_5e-05_sample_2 | 587 |
-| tt_tramp_5e-05_sample_3 | 587 |
-| tt_tramp_5e-05_sample_4 | 584 |
-| tt_tramp_5e-05_sample_5 | 588 |
-| all eleven | 6396 (107 CPU-minutes) |
+| run (corner, ramp, mismatch sample) | cpu_s, CI run 3 | cpu_s, CI run 2 |
+|---|---|---|
+| ff_hot_tramp_1e-06 | 1229 | 603 |
+| ff_hot_tramp_5e-05 | 1221 | 604 |
+| ss_cold_tramp_1e-06 | 1349 | 634 |
+| ss_cold_tramp_5e-05 | 1307 | 627 |
+| tt_tramp_1e-06 | 1133 | 502 |
+| tt_tramp_5e-05 | 1063 | 504 |
+| tt_tramp_5e-05_sample_1 | 971 | 576 |
+| tt_tramp_5e-05_sample_2 | 1010 | 587 |
+| tt_tramp_5e-05_sample_3 | 1105 | 587 |
+| tt_tramp_5e-05_sample_4 | 1051 | 584 |
+| tt_tramp_5e-05_sample_5 | 1019 | 588 |
+| all eleven | 12458 (208 CPU-minutes) | 6396 (107 CPU-minutes) |
 
-CI run 1 (f2ab87b, the same circuit with eight benches at once) took 33 minutes of
-wall time but 240.1 CPU-minutes, its whole-circuit runs 707 to 1061 CPU-s each.
+CI run 2 (7f864c5, the first circuit, two benches at a time) took 77 minutes and 153.1
+CPU-minutes for `make test`. CI run 1 (f2ab87b, the first circuit with eight benches at
+once) took 33 minutes of wall time but 240.1 CPU-minutes, its whole-circuit runs 707 to
+1061 CPU-s each.
