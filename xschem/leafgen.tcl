@@ -63,26 +63,28 @@ proc unit {name p m reason {body VSS}} {
         [list 0 -30 $p 0 30 $m -20 0 $body] $reason
 }
 
-# a chain of units from a to b; inner nodes are PREFIX_1, PREFIX_2 ...
-proc chain {prefix count a b reason} {
+# stages from a to b, one unit per suffix in parallel in each stage; inner nodes are
+# PREFIX_1, PREFIX_2 ...
+proc stages {prefix count a b reason suffixes} {
     set previous $a
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $b : "${prefix}_$i"}]
-        unit ${prefix}$i $previous $next $reason
+        foreach suffix $suffixes {
+            unit ${prefix}${i}$suffix $previous $next $reason
+        }
         set previous $next
     }
 }
 
-# a chain of stages from a to b, each stage two units in parallel, for four times the
-# area of a plain chain of half the count
+# a chain of units from a to b
+proc chain {prefix count a b reason} {
+    stages $prefix $count $a $b $reason [list {}]
+}
+
+# a chain of stages of two units in parallel, four times the area of a plain chain of half
+# the count
 proc pairs {prefix count a b reason} {
-    set previous $a
-    for {set i 1} {$i <= $count} {incr i} {
-        set next [expr {$i == $count ? $b : "${prefix}_$i"}]
-        unit ${prefix}${i}A $previous $next $reason
-        unit ${prefix}${i}B $previous $next $reason
-        set previous $next
-    }
+    stages $prefix $count $a $b $reason {A B}
 }
 
 proc pnp {name c b e reason} {
