@@ -61,7 +61,7 @@ foreach bit 5 4 3 2 1 0
     let code = code + 2^$bit
   end
 end
-* branch current from the VREF cascode itself, not from VREF over a nominal resistor
+* branch current through the probe unit, not VREF over a nominal resistor
 let cal_ibranch_ua = 1e6 * i(viprobe)
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
