@@ -37,11 +37,17 @@ set num_threads=1
 option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
-* trim search in CAL mode: keep a bit while OUT stays above GH
+* trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
+* of the resistor body (GH near 0 V, VREF near 1.7 V) stops the run.
 let code = 0
 foreach bit 5 4 3 2 1 0
   alter vt$bit dc = $&supply
   op
+  let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
+  if bad gt 0
+    echo "budget: false operating point at bit $bit"
+    quit 1
+  end
   if v(out) lt v(gh)
     alter vt$bit dc = 0
   else

@@ -17,11 +17,12 @@ XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CLREF vref 0 200f
 
-* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
-* so that the printed current follows the unit's value at the corner and temperature
+* branch current probe: one resistor unit at VREF/13, the voltage across each stage of R3;
+* a stage is two units in parallel, so the branch current is twice the probe's, and it
+* follows the unit's value at the corner and temperature
 BIPROBE iprobe_top 0 V = V(vref) / 13
 VIPROBE iprobe_top iprobe 0
-XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 Vpar supply_level 0 {vdd}
 
@@ -35,18 +36,24 @@ set num_threads=1
 option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
-* trim search in CAL mode: keep a bit while OUT stays above GH
+* trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
+* of the resistor body (GH near 0 V, VREF near 1.7 V) stops the run.
 let code = 0
 foreach bit 5 4 3 2 1 0
   alter vt$bit dc = $&supply
   op
+  let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
+  if bad gt 0
+    echo "drift: false operating point at bit $bit"
+    quit 1
+  end
   if v(out) lt v(gh)
     alter vt$bit dc = 0
   else
     let code = code + 2^$bit
   end
 end
-let cal_ibranch_ua = 1e6 * i(viprobe)
+let cal_ibranch_ua = 2e6 * i(viprobe)
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 

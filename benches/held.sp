@@ -17,11 +17,12 @@ XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh ref_analog
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 CLREF vref 0 200f
 
-* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
-* so that the printed current follows the unit's value at the corner and temperature
+* branch current probe: one resistor unit at VREF/13, the voltage across each stage of R3;
+* a stage is two units in parallel, so the branch current is twice the probe's, and it
+* follows the unit's value at the corner and temperature
 BIPROBE iprobe_top 0 V = V(vref) / 13
 VIPROBE iprobe_top iprobe 0
-XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 Vpar supply_level 0 {vdd}
 
@@ -47,7 +48,7 @@ alter vhold dc = $&supply
 op
 let held[1] = v(vref)
 let held[2] = 1000 * (v(xdut.ghc) - v(gh))
-let held[3] = i(viprobe)
+let held[3] = 2 * i(viprobe)
 
 * run mode at the same code from the held solution
 save vref i(viprobe)
@@ -59,9 +60,9 @@ let ghc_offset_mv = held[0]
 let vref_held_v = held[1]
 let ghc_pull_mv = held[2]
 let held_ua = 1e6 * held[3]
-let run_ua = 1e6 * irun
+let run_ua = 2e6 * irun
 let vref_held_pct = 100 * abs(held[1] / 0.8 - 1)
-let held_current_pct = 100 * abs(held[3] / irun - 1)
+let held_current_pct = 100 * abs(held[3] / (2 * irun) - 1)
 echo "vref_held_v = $&vref_held_v"
 echo "vref_held_pct = $&vref_held_pct"
 echo "held_ua = $&held_ua"

@@ -15,11 +15,12 @@ VT0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
 XDUT vdd 0 cal hold trim5 trim4 trim3 trim2 trim1 trim0 vref out gh g gc ref_analog_tian
 XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* branch current probe: one resistor unit at VREF/13, the voltage across each unit of R3,
-* so that the printed current follows the unit's value at the corner and temperature
+* branch current probe: one resistor unit at VREF/13, the voltage across each stage of R3;
+* a stage is two units in parallel, so the branch current is twice the probe's, and it
+* follows the unit's value at the corner and temperature
 BIPROBE iprobe_top 0 V = V(vref) / 13
 VIPROBE iprobe_top iprobe 0
-XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 * injection: series voltage from the switch side G into the core side GC, shunt current into G
 Vinj gc g dc 0 ac 0
@@ -36,7 +37,7 @@ option reltol=1e-6 rshunt=1e12
 
 * run-mode operating point, checked before it is used, with the branch current from the probe
 op
-let ibranch_ua = 1e6 * i(viprobe)
+let ibranch_ua = 2e6 * i(viprobe)
 let error_mv = 1000 * (v(xdut.ty) - v(xdut.tx))
 echo "ibranch_ua = $&ibranch_ua"
 echo "input_error_mv = $&error_mv"

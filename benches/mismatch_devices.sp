@@ -1,9 +1,9 @@
 * mismatch_devices: does the kit's mismatch run move res_xhigh_po and pnp_05v5 units
 * two resistor units, each with 0.5 V across it
 VA ra 0 0.5
-XRA ra 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XRA ra 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 VB rb 0 0.5
-XRB rb 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XRB rb 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 * two pnp units at 1 uA each
 IQA 0 ea 1u

@@ -3,17 +3,17 @@
 
 * unit at 0.5 V, read through the source current
 VR top 0 dc 0.5 ac 1
-XR top 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
+XR top 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 * a plain resistor of the same value for the noise comparison
 VP ptop 0 dc 0.5
-RP ptop pout 14.13k
+RP ptop pout 28.23k
 VPO pout 0 0
 
 * noise of the unit, driven from a current source into the open end
 IN 0 nnode dc 1u ac 1
-XRN nnode 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=40
-RNREF nref 0 14.13k
+XRN nnode 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
+RNREF nref 0 28.23k
 INREF 0 nref dc 1u ac 1
 
 .control

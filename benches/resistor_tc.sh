@@ -3,7 +3,7 @@
 # bash benches/resistor_tc.sh   (run by make resistor-tc, outside CI)
 #
 # ngspice drops tc1 and tc2 from the res_xhigh_po body, so every unit here is swapped for a
-# plain 14.131 kOhm resistor (the unit at 27 C, res_unit bench) carrying the kit's
+# plain 28.231 kOhm resistor (the L80 unit at 27 C, res_unit bench) carrying the kit's
 # coefficients. This is a copy of the netlists under build/; the product is not touched.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -18,11 +18,11 @@ for tc1 in -1.47e-3 -2.47e-3; do
     rm -rf "$copy"
     mkdir -p "$copy"
     for netlist in build/xschem/*.spice; do
-        sed -E "s/^(XR[^ ]*) ([^ ]+) ([^ ]+) [^ ]+ sky130_fd_pr__res_xhigh_po_5p73 L=40 .*$/\1 \2 \3 rtc_unit/" \
+        sed -E "s/^(XR[^ ]*) ([^ ]+) ([^ ]+) [^ ]+ sky130_fd_pr__res_xhigh_po_5p73 L=80 .*$/\1 \2 \3 rtc_unit/" \
             "$netlist" > "$copy/$(basename "$netlist")"
         # the plain resistor is an R element, so the X prefix goes
         sed -i -E 's/^XR([^ ]* [^ ]+ [^ ]+ rtc_unit)$/RX\1/' "$copy/$(basename "$netlist")"
-        sed -i -E "s/ rtc_unit$/ 14.131k tc1=$tc1 tc2=$tc2/" "$copy/$(basename "$netlist")"
+        sed -i -E "s/ rtc_unit$/ 28.231k tc1=$tc1 tc2=$tc2/" "$copy/$(basename "$netlist")"
     done
     if grep -q res_xhigh_po "$copy"/*.spice; then
         echo "resistor_tc: a resistor unit was not replaced in $copy"

@@ -7,26 +7,26 @@ the fix, and what the short kit benches showed. Figures name the run that made t
 The resistor unit
 -----------------
 
-Every resistor is one unit of ``sky130_fd_pr__res_xhigh_po_5p73`` with L = 40 um. The
-bench ``benches/res_unit.sp`` (``make res-unit``, tt) measured the unit with 0.5 V across
-it:
+Every resistor is one unit of ``sky130_fd_pr__res_xhigh_po_5p73`` with L = 80 um (it was
+L = 40 um until the unit change described under the second circuit below). The bench
+``benches/res_unit.sp`` (``make res-unit``, tt) measured the unit with 0.5 V across it:
 
-========  ===========
-temp      R (ohm)
-========  ===========
--40 C     14129.9
-27 C      14131.3
-125 C     14122.2
-========  ===========
+========  ===========  ===========
+temp      R, L = 80    R, L = 40
+========  ===========  ===========
+-40 C     28229.5      14129.9
+27 C      28230.8      14131.3
+125 C     28221.7      14122.2
+========  ===========  ===========
 
 The resistance is flat, so ngspice drops the body's tc1 of about -1.47e-3/K that the
 kit's model card gives. A real unit moves by about -24 % from -40 to 125 C. The core only
 uses resistor ratios, so VREF is first-order immune, but every absolute current in the
 bias block and the core moves with the real resistor, which the simulations here do not
-show. In ``.noise`` the unit gives 0.94 nV/rtHz at 10 kHz, which is only its two head
-resistors; a plain 14.13 kOhm resistor gives 15.3 nV/rtHz. The body is silent, so any noise
-figure of the reference from ngspice is low by roughly the resistor noise and must be
-corrected by hand.
+show. In ``.noise`` the L = 80 unit gives 0.94 nV/rtHz at 10 kHz, which is only its two
+head resistors; a plain 28.23 kOhm resistor gives 21.6 nV/rtHz. The body is silent, so
+any noise figure of the reference from ngspice is low by roughly the resistor noise and
+must be corrected by hand.
 
 Failures met in the first circuit
 ---------------------------------
@@ -327,11 +327,16 @@ Core layout
   ``layout/bgr_core.tcl`` draws ``bgr_core`` from the kit's generators and ``make layout``
   writes it into ``build/layout``. The resistor array fills the lower part, the source
   array and the four MIM units sit above it, and the pnp array, the cascodes and the
-  cascode bias are on the right. The core is 299.4 x 347.6 um (104,071 um2 as LVS measures
-  it). The 181 resistor units sit in five rows of 39 at 6.21 um pitch, each row in one
-  guard ring with a dummy at each end. Each R2 stage pairs with its twin on the other side
-  as an x y y x quad, so every x segment shares its centroid with its y segment, and R1
-  and R3 take the middle columns. The nine pnp units abut with Q1 in the centre and a
+  cascode bias are on the right. The first drawing (181 units of L = 40 um) was 299.4 x
+  347.6 um. With the L = 80 um unit the core is 400.7 x 260.2 um (104,257 um2): the 110
+  resistor units sit in two rows of 57 columns at 6.21 um pitch, each row in one guard
+  ring with a dummy at each end, and the two rows run in opposite directions. Each R2
+  stage pairs with its twin on the other side as an x y y x quad, so every x segment
+  shares its centroid with its y segment, and R1 and R3 take the middle columns, with
+  R3's middle stage split across the rows so that the R1 and R3 centroids are exact.
+  The stages still sit in chain order, so R2a lies in the bottom row and most of R2b in
+  the top row; a vertical gradient then moves the tap ratio equally on both sides. The
+  nine pnp units abut with Q1 in the centre and a
   metal2 ring joins the eight Q2 emitters. M1, M2 and M3 (eight units each) and M4 (two
   units) form an 11 by 5 array with a ring of dummies, point-symmetric so that every
   branch has its centroid at the array's centre::
@@ -346,12 +351,89 @@ Core layout
   height misaligned the guard-ring contacts (mcon.2, met1.2), so the rows sit at 7.19 um
   and each row's ring has its own VDD bus; the cascode and MPC wells were 1.235 um apart
   (nwell.2a), now 2.0 um; abutted cascodes at 2.43 um broke mcon.2, now 2.96 um pitch.
-  ``signoff run signoff/bgr_core.toml`` passes: no DRC violation in Magic's rules or the
-  kit's KLayout deck, LVS matches 226 devices and 7 ports, extraction adds 3089 fF of
-  wiring, the core's own row (VREF where TY meets TX, G from a bench source through
-  100 kOhm) reads 0.8032 to 0.8070 V, and the planted fault (one side of the Q2 emitter
+  ``signoff run signoff/bgr_core.toml`` passes on the L = 80 um drawing: no DRC violation
+  in Magic's rules or the kit's KLayout deck, LVS matches 155 devices and 7 ports
+  (226 in the first drawing), extraction adds 2596 fF of wiring (3089 before), the
+  core's own row (VREF where TY meets TX, G from a bench source through 100 kOhm) reads
+  0.8032 to 0.8070 V, and the planted fault (one side of the Q2 emitter
   ring left out) is caught by LVS. Every row of ``signoff/selfcal_ref.toml`` now runs on
   the extracted core.
+
+Resistor unit of L = 80 um, for CPU time
+  In CI run 3 (5a313da) a whole-circuit run cost 971 to 1349 CPU-s against the 720 that
+  the budget allows, and ``make test`` 459.5 CPU-minutes against 180. We split the cost of
+  one run (startup bench, tt, 5 us ramp, the drawn core extracted, four runs at once): as
+  built it took 639 CPU-s for 55,025 Newton iterations (11.6 ms each); with every
+  res_xhigh_po unit swapped for a plain resistor it took 347 CPU-s for 54,775 (6.3 ms
+  each); without the extracted core's 524 wiring capacitors it took 636. So the units'
+  behavioural bodies were almost half of every iteration, and the wiring capacitance was
+  nothing. The unit is now L = 80 um (28.2 kOhm), and every resistor keeps its value and
+  its area with half the units: R1 two stages of pairs, R2a seven and R2b thirteen stages
+  of pairs a side, R3 thirteen stages of pairs (four times its former area, so its ratio
+  to R2 is built from the same pairs), the replica's R1 and R2 one and ten units and RB
+  four. A whole-circuit run now holds 139 units (114 drawn, four of them dummies, and 25
+  in the bias block) in place of 245. The same startup run (tt, 50 us ramp, extracted)
+  cost 605.9 CPU-s against 786.7 for the old netlist run beside it (sim ``startup``, one
+  run each at the same time), 23 % less. The probe of the DC benches is now one L = 80
+  unit at VREF/13, half of an R3 stage, so the benches print twice its current.
+
+False operating points in the trim search
+  In CI run 3 one tt sample of ``mismatch`` read code 48 and 1.74 V. Its run reproduces
+  only with signoff's start-up file (``ngbehavior=hsa``): the operating point at the trial
+  code 48 lands on a solution with GH at 0 V, VREF at 1.74 V and the replica's node hy at
+  -5.8e8 V, where the resistor body's voltage coefficient makes its resistance negative.
+  Other homotopies did not help (gmin stepping of ten steps, source stepping, a larger
+  gmin: three more false or shifted points). A transient cannot jump onto that solution,
+  so the bench now checks every search point (VREF within 0.5 to 1.1 V, GH within 0.3 to
+  1.6 V) and redoes a bad one as a transient that starts from the code-32 point and steps
+  the bits to the trial code, read at 1.9 us before CAL falls. Both run-mode transients
+  also start from the code-32 point and step to their code at 0.1 us. The same sample
+  then reads code 35, 802.6 mV and 0.25 mV at the inputs with one redone point, which the
+  bench prints as ``false_ops``.
+
+Held state through the supply ramp (vref_held, attempt 2)
+  The held-state bench ``heldramp`` (CAL and HOLD high, code 32, supply ramp, kept under
+  ``/work/exp`` and not in the project) showed the fault of CI run 3 at tt after the 1 us
+  ramp: near 0.8 to 1.0 us both start-ups fired together, core_startup's W1 L2 pull-down
+  on G (joined to GH in CAL) and the replica's on GH, so GH fell to 0.72 V (1.08 V of VSG
+  against 0.78 V), the cascode bias PC collapsed to 0.1 V and VREF rose to 1.65 V. The
+  replica amplifier could then raise GH only with its 0.25 uA tail into about 30 pF, about
+  0.01 V/us, so VREF was still 0.89 V 40 us later. The fix, all in the bias block and the
+  core's start-up:
+
+  - core_startup's sense node has 0.2 pF to VDD, so its pull-down stays off while G and
+    GH are both still dark.
+  - The replica amplifier has a 2.9 uA tail (W16 L4) with W16 L2 inputs and W4 L8 loads,
+    so GH slews about 70 mV/us. A 4 uA tail gave more overshoot after the 1 us ramp and a
+    held error of 2.6 %.
+  - The replica's start-up compares a source-unit copy at GH with 0.35 uA from A and
+    mirrors the shortfall forty times onto GH, so its pull-down fades out as the units
+    approach about half their run current instead of switching off late. A smaller
+    reference (W8) left the replica resting with its pnps off at ss_cold; a larger one
+    (W14) pulled against the amplifier at ff_hot, 125 C, and moved IREF by 1.6 % over the
+    supply.
+  - The beta multiplier's start-up is released from hq (W8 L4) instead of B, since the
+    ramp coupled about 0.4 uA into B and held START low, and START has 0.2 pF to VDD so
+    that the injector fires early in a fast ramp.
+
+  The held supply current rises by about 4 uA (42.7 uA held at tt). Held VREF after the
+  50 us ramp now stays within 1.48 % (tt), 0.82 % (ss_cold) and 1.91 % (ff_hot) of
+  0.8 V (``heldramp``, schematic), the held DC state within 1.96 % and the held current
+  within 0.73 % (sim ``held``), iref_line 0.09 to 0.14 % (sim ``line``). After the 1 us
+  ramp it still misses: VREF is near 0 V at the end of the ramp at tt and ss_cold (99.8
+  and 100 %) and 0.85 V at ff_hot (13.3 %, peak 0.907 V). With a larger start-up
+  reference GH and G were within 10 mV of their final values at 1.0 us at tt, but VREF
+  was only 0.53 to 0.59 V: the core's cascode bias PC is held up by its coupling to VDD
+  until the ramp ends, and the core has its headroom only above about 1.5 V, the last
+  0.15 us of the ramp. VREF reaches 0.79 V about 4 us after the 1 us ramp at tt and is
+  within 1 % about 14 us after it at ss_cold.
+
+A failed calibration after a 5 us ramp
+  The startup bench at tt with a 5 us supply ramp (not a CI ramp; old netlist of
+  5a313da, extracted core) ended at code 0 with VREF at 0.932 V, and held VREF between
+  0.81 and 1.46 V before CAL fell. The same run without the core's wiring capacitors
+  calibrated to code 31. The held state's start-up (previous note) is the likely cause; the
+  case was not rerun on the new netlist.
 
 Mismatch budget
   Each group's share of VREF's sigma is its sensitivity times the kit's mismatch of that
@@ -401,9 +483,11 @@ The resistor's temperature coefficient
   ngspice drops tc1 and tc2 from the res_xhigh_po body, so every current in the
   simulations runs flat with temperature, while VEB in silicon follows a current that
   moves with the resistor. ``make resistor-tc`` reruns the drift bench on a copy of the
-  netlists in which every unit is a plain 14.131 kOhm resistor carrying the kit's
-  coefficients (tc2 = 2.7e-6 in both; the schematic core, since the copy is of the
-  schematic netlists):
+  netlists in which every unit is a plain resistor of the unit's value (14.131 kOhm for
+  the L = 40 um unit of these figures, 28.231 kOhm for the L = 80 um unit now) carrying
+  the kit's coefficients (tc2 = 2.7e-6 in both; the schematic core, since the copy is of
+  the schematic netlists). The figures below are from 5a313da and were not rerun on the
+  L = 80 um netlist:
 
   ==================================  ======  =======  ======
   box drift (ppm/C), second circuit   tt      ss_cold  ff_hot

@@ -274,21 +274,28 @@ Findings of the first circuit's review
        sample took code 48 and then ran at VREF 1.74 V, and the replica's hy went to
        -2650 V without a nodeset.
      - serious
-     - Every DC bench gives the replica's nodes a nodeset. The false state of the search
-       is not fixed.
-     - ``mismatch`` on 30 samples.
-     - One tt sample of 22 (sim ``mismatch``), the same sample of 30 in CI run 3, which
-       reads 170.8 mV for ``sigma`` (4.56 mV without it); open in ``signoff/pending``
+     - Every DC bench gives the replica's nodes a nodeset. The mismatch bench checks each
+       search point (VREF 0.5 to 1.1 V, GH 0.3 to 1.6 V) and redoes a false one as a
+       transient from the code-32 point; its run-mode transients start from that point too.
+       The other DC benches with the same search have no such check yet.
+     - ``mismatch`` on 30 samples, which prints ``false_ops``.
+     - The sample of CI run 3 reproduces with signoff's start-up file (GH at 0 V, hy at
+       -5.8e8 V at code 48) and now reads code 35 and 802.6 mV with one redone point. On
+       the L80 netlist, 30 tt samples give 4.68 mV (sim ``mismatch``), one of them with a
+       redone point. The other benches stay open in ``signoff/pending``
        (``dc-search-op``).
    * - 21
      - The second circuit doubles the cost of a whole-circuit run (971 to 1349 CPU-s in CI
        run 3, against 502 to 634 in CI run 2), past the budget of 12 CPU-minutes a run
        and 180 for ``make test`` (459.5 in CI run 3).
      - serious
-     - Not fixed; sign-off runs six benches at a time so that CI keeps inside two hours
-       on this machine.
+     - Half the resistor units: the unit is L = 80 um and every resistor keeps its value
+       and area (``doc/design_notes.rst``), since the units' behavioural bodies were almost
+       half of every Newton iteration. Sign-off still runs six benches at a time.
      - CI prints ``make test``'s CPU time and every run's ``cpu_s``.
-     - Open in ``signoff/pending`` (``cpu-budget``).
+     - One startup run (tt, 50 us ramp, extracted core) 605.9 against 786.7 CPU-s for the
+       old netlist beside it (sim ``startup``). The budget is still missed; open in
+       ``signoff/pending`` (``cpu-budget``).
 
 Crossed corners
 ---------------

@@ -12,16 +12,16 @@ set mirror_l 4
 set diode_w 1
 set diode_l 16
 set q2_units 8
-set res_l 40
-set r1_stages 4
-set r2a_stages 14
-set r2b_stages 26
-set r3_units 13
+set res_l 80
+set r1_stages 2
+set r2a_stages 7
+set r2b_stages 13
+set r3_stages 13
 set cap_units 4
 set cap_side 22
 
 # resistor rows, and the source array (lowest row first) with M1 to M3 as A to C, M4 as D, dummies as X
-set res_rows 5
+set res_rows 2
 set source_pattern {
     {X X X X X X X X X X X}
     {X C B A C B A C B A X}
@@ -146,59 +146,46 @@ proc series_nodes {name start end count} {
 set x_nodes [divider_nodes x x TX]
 set y_nodes [divider_nodes y y TY]
 set r1_nodes [series_nodes r1 y e2 $r1_stages]
-set r3_nodes [series_nodes r3 VREF VSS $r3_units]
+set r3_nodes [series_nodes r3 VREF VSS $r3_stages]
 set stages [expr {$r2a_stages + $r2b_stages}]
 
-# top and bottom nets of one unit; alternate stages turn at alternate ends
-proc unit_pins {nodes index} {
+# top and bottom nets of one unit. Stages turn at alternate ends, and odd rows start at
+# the other end, so the x and y chains change rows across the gap between the rows.
+proc unit_pins {nodes index row} {
     set in [lindex $nodes $index]
     set out [lindex $nodes [expr {$index + 1}]]
-    if {$index % 2 == 0} { return [list $in $out] }
+    if {($index + $row) % 2 == 0} { return [list $in $out] }
     return [list $out $in]
 }
 
-# single units: one R1 stage in each outer row, its two units at the ends of the group,
-# R3 between them around a dummy, and the rest of R3 across the middle row
-set middle_row [expr {$res_rows / 2}]
-
-# an outer row holds two R1 units, the dummy and this many R3 units, so every group is equally wide
-set r3_outer [expr {($r3_units - 3) / $res_rows}]
-if {$r1_stages != $res_rows - 1} { error "one R1 stage for each outer resistor row" }
-set r3_next 0
-set r1_next 0
+# R1 and R3 in the middle of every row, one R1 stage with a unit at each end of the group
+# and an equal share of R3 between them. R3 has an odd number of stages, so its middle
+# stage puts one unit in each row, both on the same column.
+if {$r1_stages != $res_rows} { error "one R1 stage for each resistor row" }
+if {2 * $r3_stages % $res_rows != 0} { error "R3 units do not share evenly among the rows" }
+set r3_order {}
+for {set stage 0} {$stage < $r3_stages} {incr stage} { lappend r3_order $stage $stage }
+set r3_per_row [expr {2 * $r3_stages / $res_rows}]
 set row_singles {}
 for {set row 0} {$row < $res_rows} {incr row} {
-    set r3_here [expr {$row == $middle_row ? $r3_units - ($res_rows - 1) * $r3_outer : $r3_outer}]
     set r3_list {}
-    for {set unit 0} {$unit < $r3_here} {incr unit} {
-        lappend r3_list [unit_pins $r3_nodes $r3_next]
-        incr r3_next
+    foreach stage [lrange $r3_order [expr {$row * $r3_per_row}] [expr {($row + 1) * $r3_per_row - 1}]] {
+        lappend r3_list [unit_pins $r3_nodes $stage $row]
     }
     if {$row % 2 == 1} { set r3_list [lreverse $r3_list] }
-    if {$row == $middle_row} {
-        lappend row_singles $r3_list
-        continue
-    }
-    set half [expr {$r3_here / 2}]
-    set r1_pins [unit_pins $r1_nodes $r1_next]
-    incr r1_next
-    lappend row_singles [concat [list $r1_pins] [lrange $r3_list 0 [expr {$half - 1}]] \
-        [list {ring ring}] [lrange $r3_list $half end] [list $r1_pins]]
-}
-if {$r3_next != $r3_units} { error "R3 units placed: $r3_next of $r3_units" }
-foreach singles $row_singles {
-    if {[llength $singles] != [llength [lindex $row_singles 0]]} { error "resistor rows differ in length" }
+    set r1_pins [unit_pins $r1_nodes $row $row]
+    lappend row_singles [concat [list $r1_pins] $r3_list [list $r1_pins]]
 }
 
-# rows: dummy, stages as x y y x quads, single units in the middle, stages, dummy
+# rows: dummy, stages as x y y x quads, R1 and R3 in the middle, stages, dummy
 set quad_counts [lay::spread $stages $res_rows]
 set stage_next 0
 set row_units {}
 for {set row 0} {$row < $res_rows} {incr row} {
     set quads {}
     for {set quad 0} {$quad < [lindex $quad_counts $row]} {incr quad} {
-        set x_pins [unit_pins $x_nodes $stage_next]
-        set y_pins [unit_pins $y_nodes $stage_next]
+        set x_pins [unit_pins $x_nodes $stage_next $row]
+        set y_pins [unit_pins $y_nodes $stage_next $row]
         lappend quads [list $x_pins $y_pins $y_pins $x_pins]
         incr stage_next
     }
@@ -211,17 +198,19 @@ for {set row 0} {$row < $res_rows} {incr row} {
     lappend units {ring ring}
     lappend row_units $units
 }
+foreach units $row_units {
+    if {[llength $units] != [llength [lindex $row_units 0]]} { error "resistor rows differ in length" }
+}
 
 set res_pitch 6.21
-set res_columns 0
-foreach units $row_units { set res_columns [expr {max($res_columns, [llength $units])}] }
+set res_columns [llength [lindex $row_units 0]]
 set res_half_width [expr {$res_columns * $res_pitch / 2.0}]
 set ring_offset [expr {$res_half_width + 0.325}]
 set res_cx [expr {$ring_offset + 1.0}]
 set ring_left [expr {$res_cx - $ring_offset}]
 set ring_right [expr {$res_cx + $ring_offset}]
-set pad_y 21.0
-set track_first 23.4
+set pad_y [expr {$res_l / 2.0 + 1.0}]
+set track_first [expr {$pad_y + 2.4}]
 set track_pitch 0.8
 
 proc unit_x {column} {
@@ -356,18 +345,8 @@ for {set row 0} {$row < $res_rows} {incr row} {
     foreach column [list 0 [expr {$res_columns - 1}]] ring [list $ring_left $ring_right] {
         set x [unit_x $column]
         foreach sign {1 -1} {
-            lay::rect metal1 $ring [expr {$row_center + $sign * 20.3}] $x [expr {$row_center + $sign * 21.7}]
-        }
-    }
-
-    # dummies inside the row reach the ring's top and bottom sides
-    for {set column 1} {$column < $res_columns - 1} {incr column} {
-        if {[lindex $row_units $row $column] ne {ring ring}} { continue }
-        set x [unit_x $column]
-        foreach sign {1 -1} {
-            set ring_y [expr {$row_center + $sign * 22.645}]
-            lay::licon $x $ring_y
-            lay::vwire metal1 $x [expr {$row_center + $sign * 21.5}] $ring_y 0.3
+            lay::rect metal1 $ring [expr {$row_center + $sign * ($pad_y - 0.7)}] \
+                $x [expr {$row_center + $sign * ($pad_y + 0.7)}]
         }
     }
 
@@ -401,7 +380,7 @@ lay::vwire metal1 $ring_right $strip_bottom $res_top 0.5
 
 set pnp_pitch 6.44
 set pnp_x0 [expr {$right_next + 1.5}]
-set pnp_center_y [row_y $middle_row]
+set pnp_center_y [row_y [expr {$res_rows - 1}]]
 set pnp_y0 [expr {$pnp_center_y - 3.35 - $pnp_pitch}]
 set q2_index 1
 for {set row 0} {$row < 3} {incr row} {

@@ -23,4 +23,7 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
-view.save_image(png, 900, 1100)
+# the longer side gets 1100 pixels
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1100 / max(box.width(), box.height())
+view.save_image(png, round(box.width() * scale), round(box.height() * scale))

@@ -30,7 +30,7 @@ foreach file $argv {
                         if {![regexp "\\m$key=" $line]} { fail $file $line "no $key" }
                     }
                 } elseif {[regexp {sky130_fd_pr__res} $line]} {
-                    if {![regexp {sky130_fd_pr__res_xhigh_po_5p73 L=40 } $line]} {
+                    if {![regexp {sky130_fd_pr__res_xhigh_po_5p73 L=80 } $line]} {
                         fail $file $line "not the resistor unit"
                     }
                 } elseif {[regexp {sky130_fd_pr__pnp} $line]} {

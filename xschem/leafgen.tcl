@@ -56,10 +56,10 @@ nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=$model spiceprefix=X"
     device sky130_fd_pr/$model.sym $attributes $pins $reason
 }
 
-# the one resistor unit: res_xhigh_po, W = 5.73 um, L = 40 um, body on VSS
+# the one resistor unit: res_xhigh_po, W = 5.73 um, L = 80 um (28.1 kOhm), body on VSS
 proc unit {name p m reason {body VSS}} {
     device sky130_fd_pr/res_xhigh_po_5p73.sym \
-        "name=$name L=40 model=res_xhigh_po_5p73 spiceprefix=X mult=1" \
+        "name=$name L=80 model=res_xhigh_po_5p73 spiceprefix=X mult=1" \
         [list 0 -30 $p 0 30 $m -20 0 $body] $reason
 }
 

@@ -5,9 +5,9 @@
 * expect cal_ibranch_ua 4.3552 0.1
 .param vdd=1.8
 * from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
-* branch probe: its unit as a plain 14.13 kOhm
+* branch probe: its unit as a plain 28.26 kOhm, carrying half the branch
 * from_bench BIPROBE VIPROBE
-RIPROBE iprobe 0 14.13k
+RIPROBE iprobe 0 28.26k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
 Bout out 0 V = ((v(trim5) > 0.9) * 32 + (v(trim4) > 0.9) * 16 + (v(trim3) > 0.9) * 8

@@ -11,7 +11,8 @@
 .param vdd=1.8
 * from_bench Vpar VCAL VHOLD VT5 VT4 VT3 VT2 VT1 VT0 VDD
 * from_bench BIPROBE VIPROBE
-BIPRB iprobe 0 I = v(cal) > 0.9 ? 11.52u : 12.5u
+* the probe unit carries half of the branch
+BIPRB iprobe 0 I = v(cal) > 0.9 ? 5.76u : 6.25u
 Vgh gh 0 0.9
 Bref vref 0 V = v(cal) > 0.9 ? 0.76 : 0.8
 .subckt fake_ref vdd cal hold

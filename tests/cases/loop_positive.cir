@@ -5,9 +5,9 @@
 Vty ty 0 0.45
 Vtx tx 0 0.45
 .ends
-* the branch probe's unit, 3.79 uA at VREF/13
+* the branch probe's unit, half of 3.79 uA at VREF/13
 * from_bench BIPROBE VIPROBE
-RIPROBE iprobe 0 16.237k
+RIPROBE iprobe 0 32.474k
 XDUT fake_core
 Vref vref 0 0.8
 Gdrv 0 g n2 0 1m

@@ -6,9 +6,9 @@
 * expect vref_before_mv 782 0.01
 .param vdd=1.8
 * from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
-* branch probe: its unit as a plain 14.13 kOhm
+* branch probe: its unit as a plain 28.26 kOhm, carrying half the branch
 * from_bench BIPROBE VIPROBE
-RIPROBE iprobe 0 14.13k
+RIPROBE iprobe 0 28.26k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
 .subckt fake_sample t5 t4 t3 t2 t1 t0 vref out

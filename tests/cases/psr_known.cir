@@ -6,7 +6,8 @@
 .param vdd=1.62
 * from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0 VDD VRIP
 * from_bench BIPROBE VIPROBE
-IIPROBE iprobe 0 5u
+* the probe unit carries half of the 5 uA branch
+IIPROBE iprobe 0 2.5u
 Vgh gh 0 0.5
 Bout out 0 V = v(vdd) - 0.7
 Bref vref 0 V = 0.8 + 0.01 * (v(vdd) - 1.62)

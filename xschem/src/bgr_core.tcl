@@ -27,13 +27,13 @@ for {set u 1} {$u <= 8} {incr u} {
     pnp Q2_$u VSS VSS e2 "unit $u of eight, ratio 8"
 }
 
-# resistors, all units of 14.1 kOhm
-pairs R1_ 4 y e2 "R1: 2 units' value on 8 units, 28 kOhm for 1.9 uA PTAT"
-pairs R2XA_ 14 x TX "R2a: 7 units' value on 28 units, since the tap ratio's mismatch is most of VREF's sigma"
-pairs R2XB_ 26 TX VSS "R2b: 13 units' value on 52 units, tap 0.65 puts TX near 0.45 V"
-pairs R2YA_ 14 y TY "R2a: as on the x side"
-pairs R2YB_ 26 TY VSS "R2b: as on the x side"
-chain R3_ 13 VREF VSS "R3: 13 units, 13/20 of R2 gives 0.8 V"
+# resistors, all units of 28.1 kOhm (L80); a stage of two units in parallel is 14.0 kOhm
+pairs R1_ 2 y e2 "R1: one unit's value on 4 units, 28 kOhm for 1.9 uA PTAT"
+pairs R2XA_ 7 x TX "R2a: 3.5 units' value on 14 units, since the tap ratio's mismatch is most of VREF's sigma"
+pairs R2XB_ 13 TX VSS "R2b: 6.5 units' value on 26 units, tap 0.65 puts TX near 0.45 V"
+pairs R2YA_ 7 y TY "R2a: as on the x side"
+pairs R2YB_ 13 TY VSS "R2b: as on the x side"
+pairs R3_ 13 VREF VSS "R3: 6.5 units' value on 26 units, 13/20 of R2 gives 0.8 V; pairs as R2, so the ratio holds at every corner"
 
 # loop compensation on G, returned to VDD like the source gates
 for {set u 1} {$u <= 4} {incr u} {
