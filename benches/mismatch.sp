@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 * CAL is high for the search and falls at 2 us in every transient
 VCAL cal 0 dc {vdd} pwl(0 {vdd} 2u {vdd} 2.05u 0)
 VHOLD hold 0 0
-* the trim bits: dc for the search's operating points, pwl for the transients
+* the trim bits: dc for the operating points, pwl for the transients
 VT5 trim5 0 dc 0 pwl(0 0 1 0)
 VT4 trim4 0 dc 0 pwl(0 0 1 0)
 VT3 trim3 0 dc 0 pwl(0 0 1 0)
@@ -38,10 +38,11 @@ option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH.
-* The resistor body can also give a false operating point during the search (GH near 0 V,
-* VREF 1.74 V, a replica node at -6e8 V on one tt sample). Such a point is redone as a
-* transient that starts from the code-32 point and steps the bits to the trial code, since
-* a transient cannot jump onto that solution. It is read before CAL falls at 2 us.
+* The resistor body can also give a false operating point (GH near 0 V, VREF 1.74 V, a
+* replica node at -6e8 V on one tt sample; at ss_cold the code-32 point itself on some
+* samples). Such a point is redone as a transient from all nodes at zero with the supply
+* on, CAL held high and the bits at the trial code, read at 40 us, since a start-up
+* cannot end on that solution.
 let code = 0
 let false_ops = 0
 foreach bit 5 4 3 2 1 0
@@ -53,11 +54,11 @@ foreach bit 5 4 3 2 1 0
     let false_ops = false_ops + 1
     let trial = code + 2^$bit
     foreach b 5 4 3 2 1 0
-      let from = supply * ($b eq 5)
-      let to = supply * (floor(trial / 2^$b) - 2 * floor(trial / 2^($b + 1)))
-      alter vt$b pwl = [ 0 $&from 1e-7 $&from 1.5e-7 $&to ]
+      let level = supply * (floor(trial / 2^$b) - 2 * floor(trial / 2^($b + 1)))
+      alter vt$b pwl = [ 0 $&level 1 $&level ]
     end
-    tran 50n 1.9u
+    alter vcal pwl = [ 0 $&supply 1 $&supply ]
+    tran 50n 40u uic
     let last = length(v(vref)) - 1
     let out_gh = v(out)[last] - v(gh)[last]
     let bad = (v(vref)[last] lt 0.5) + (v(vref)[last] gt 1.1)
@@ -72,38 +73,54 @@ foreach bit 5 4 3 2 1 0
     let code = code + 2^$bit
   end
 end
-echo "false_ops = $&false_ops"
 echo "trim_code = $&code"
 
-* run mode at the found code, stepped from the code-32 point at 0.1 us, CAL falling at 2 us
-foreach b 5 4 3 2 1 0
-  let from = supply * ($b eq 5)
-  let to = supply * (floor(code / 2^$b) - 2 * floor(code / 2^($b + 1)))
-  alter vt$b pwl = [ 0 $&from 1e-7 $&from 1.5e-7 $&to ]
+* run mode at the found code and at mid-scale: CAL falls at 2 us after the operating
+* point, or at 40 us after a start-up from zero when that point is false
+setplot const
+let vref_run = vector(2)
+let vos_run = vector(2)
+let ical = 0
+let n = 0
+foreach word $&code 32
+  foreach b 5 4 3 2 1 0
+    let level = supply * (floor($word / 2^$b) - 2 * floor($word / 2^($b + 1)))
+    alter vt$b dc = $&level
+    alter vt$b pwl = [ 0 $&level 1 $&level ]
+  end
+  alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+  tran 50n 25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    let false_ops = false_ops + 1
+    alter vcal pwl = [ 0 $&supply 40e-6 $&supply 40.05e-6 0 ]
+    tran 50n 63u uic
+    meas tran ical_now find i(viprobe) at=39.9u
+    meas tran vref_now avg v(vref) from=58u to=63u
+    meas tran ty_now avg v(xdut.ty) from=58u to=63u
+    meas tran tx_now avg v(xdut.tx) from=58u to=63u
+  else
+    meas tran ical_now find i(viprobe) at=1.9u
+    meas tran vref_now avg v(vref) from=20u to=25u
+    meas tran ty_now avg v(xdut.ty) from=20u to=25u
+    meas tran tx_now avg v(xdut.tx) from=20u to=25u
+  end
+  let vref_run[n] = vref_now
+  let vos_run[n] = tx_now - ty_now
+  if n eq 0
+    let ical = ical_now
+  end
+  let n = n + 1
 end
-tran 50n 25u
-meas tran ical find i(viprobe) at=1.9u
 let cal_ibranch_ua = 2e6 * ical
+let vref_mv = 1000 * vref_run[0]
+let vos_after_mv = 1000 * vos_run[0]
+let vos_before_mv = 1000 * vos_run[1]
+let vref_before_mv = 1000 * vref_run[1]
+echo "false_ops = $&false_ops"
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
-meas tran vref_avg avg v(vref) from=20u to=25u
-meas tran ty_avg avg v(xdut.ty) from=20u to=25u
-meas tran tx_avg avg v(xdut.tx) from=20u to=25u
-let vref_mv = 1000 * vref_avg
-let vos_after_mv = 1000 * (tx_avg - ty_avg)
 echo "vref_mv = $&vref_mv"
 echo "vos_after_mv = $&vos_after_mv"
-
-* run mode at mid-scale, the offset before calibration
-foreach b 4 3 2 1 0
-  alter vt$b pwl = [ 0 0 1 0 ]
-end
-alter vt5 pwl = [ 0 $&supply 1 $&supply ]
-tran 50n 25u
-meas tran vref_mid avg v(vref) from=20u to=25u
-meas tran ty_mid avg v(xdut.ty) from=20u to=25u
-meas tran tx_mid avg v(xdut.tx) from=20u to=25u
-let vos_before_mv = 1000 * (tx_mid - ty_mid)
-let vref_before_mv = 1000 * vref_mid
 echo "vos_before_mv = $&vos_before_mv"
 echo "vref_before_mv = $&vref_before_mv"
 .endc
