@@ -40,23 +40,35 @@ option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
-* of the resistor body (GH near 0 V, VREF near 1.7 V) stops the run.
+* of the resistor body (GH near 0 V, VREF near 1.7 V) is redone as a start-up from zero
+* with CAL held high, read at 40 us.
 let code = 0
 foreach bit 5 4 3 2 1 0
   alter vt$bit dc = $&supply
   op
+  let out_gh = v(out) - v(gh)
+  let ibranch = i(viprobe)
   let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
   if bad gt 0
-    echo "sensitivity: false operating point at bit $bit"
-    quit 1
+    alter vcal pwl = [ 0 $&supply 1 $&supply ]
+    tran 50n 40u uic
+    let last = length(v(vref)) - 1
+    let out_gh = v(out)[last] - v(gh)[last]
+    let ibranch = i(viprobe)[last]
+    let bad = (v(vref)[last] lt 0.5) + (v(vref)[last] gt 1.1)
+    if bad gt 0
+      echo "sensitivity: no sane operating point at bit $bit"
+      quit 1
+    end
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
   end
-  if v(out) lt v(gh)
+  if out_gh lt 0
     alter vt$bit dc = 0
   else
     let code = code + 2^$bit
   end
 end
-let cal_ibranch_ua = 2e6 * i(viprobe)
+let cal_ibranch_ua = 2e6 * ibranch
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 
