@@ -385,11 +385,18 @@ False operating points in the trim search
   Other homotopies did not help (gmin stepping of ten steps, source stepping, a larger
   gmin: three more false or shifted points). A transient cannot jump onto that solution,
   so the bench now checks every search point (VREF within 0.5 to 1.1 V, GH within 0.3 to
-  1.6 V) and redoes a bad one as a transient that starts from the code-32 point and steps
-  the bits to the trial code, read at 1.9 us before CAL falls. Both run-mode transients
-  also start from the code-32 point and step to their code at 0.1 us. The same sample
-  then reads code 35, 802.6 mV and 0.25 mV at the inputs with one redone point, which the
-  bench prints as ``false_ops``.
+  1.6 V) and redoes a bad one as a transient. A first version started that transient from
+  the code-32 point and stepped the bits to the trial code; the tt sample then read code
+  35, 802.6 mV and 0.25 mV at the inputs, and 30 tt samples gave 4.68 mV with one redone
+  point (sim ``mismatch``). At ss_cold, though, the code-32 point was itself false on
+  three of 18 samples (sim ``mismatch``, stopped), so the redone point is now a start-up
+  from all nodes at zero with the supply on, CAL held high and the bits at the trial
+  code, read at 40 us; the run-mode transients take the same start-up, with CAL falling
+  at 40 us, when their own operating point is false. One of those ss_cold samples then
+  reads code 29, 803.1 mV and 0.18 mV at the inputs with two redone points. The bench
+  prints the count as ``false_ops``. The other DC benches with the same search (drift,
+  line, line_ends, psr, dip, op_zero, sensitivity, budget) redo a false search point the
+  same way.
 
 Held state through the supply ramp (vref_held, attempt 2)
   The held-state bench ``heldramp`` (CAL and HOLD high, code 32, supply ramp, kept under

@@ -274,16 +274,16 @@ Findings of the first circuit's review
        sample took code 48 and then ran at VREF 1.74 V, and the replica's hy went to
        -2650 V without a nodeset.
      - serious
-     - Every DC bench gives the replica's nodes a nodeset. The mismatch bench checks each
-       search point (VREF 0.5 to 1.1 V, GH 0.3 to 1.6 V) and redoes a false one as a
-       transient from the code-32 point; its run-mode transients start from that point too.
-       The other DC benches with the same search have no such check yet.
+     - Every DC bench gives the replica's nodes a nodeset. Every trim search checks each
+       point (VREF 0.5 to 1.1 V, GH 0.3 to 1.6 V) and redoes a false one as a start-up
+       from zero with CAL held high, read at 40 us; the mismatch bench does the same for
+       its run-mode transients.
      - ``mismatch`` on 30 samples, which prints ``false_ops``.
      - The sample of CI run 3 reproduces with signoff's start-up file (GH at 0 V, hy at
-       -5.8e8 V at code 48) and now reads code 35 and 802.6 mV with one redone point. On
-       the L80 netlist, 30 tt samples give 4.68 mV (sim ``mismatch``), one of them with a
-       redone point. The other benches stay open in ``signoff/pending``
-       (``dc-search-op``).
+       -5.8e8 V at code 48). On the L80 netlist, with the first version of the redo (a
+       transient from the code-32 point), 30 tt samples give 4.68 mV (sim ``mismatch``);
+       at ss_cold the code-32 point itself was false on three of 18 samples, which the
+       start-up from zero now redoes (one of them reads code 29 and 803.1 mV).
    * - 21
      - The second circuit doubles the cost of a whole-circuit run (971 to 1349 CPU-s in CI
        run 3, against 502 to 634 in CI run 2), past the budget of 12 CPU-minutes a run
