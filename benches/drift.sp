@@ -38,7 +38,7 @@ let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
 * of the resistor body (GH near 0 V, VREF near 1.7 V) is redone as a start-up from zero
-* with CAL held high, read at 40 us.
+* with CAL held high, read at 100 us.
 let code = 0
 foreach bit 5 4 3 2 1 0
   alter vt$bit dc = $&supply
@@ -48,7 +48,7 @@ foreach bit 5 4 3 2 1 0
   let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
   if bad gt 0
     alter vcal pwl = [ 0 $&supply 1 $&supply ]
-    tran 50n 40u uic
+    tran 50n 100u uic
     let last = length(v(vref)) - 1
     let out_gh = v(out)[last] - v(gh)[last]
     let ibranch = i(viprobe)[last]

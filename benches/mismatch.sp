@@ -41,7 +41,7 @@ let supply = @vpar[dc]
 * The resistor body can also give a false operating point (GH near 0 V, VREF 1.74 V, a
 * replica node at -6e8 V on one tt sample; at ss_cold the code-32 point itself on some
 * samples). Such a point is redone as a transient from all nodes at zero with the supply
-* on, CAL held high and the bits at the trial code, read at 40 us, since a start-up
+* on, CAL held high and the bits at the trial code, read at 100 us, since a start-up
 * cannot end on that solution.
 let code = 0
 let false_ops = 0
@@ -58,7 +58,7 @@ foreach bit 5 4 3 2 1 0
       alter vt$b pwl = [ 0 $&level 1 $&level ]
     end
     alter vcal pwl = [ 0 $&supply 1 $&supply ]
-    tran 50n 40u uic
+    tran 50n 100u uic
     let last = length(v(vref)) - 1
     let out_gh = v(out)[last] - v(gh)[last]
     let bad = (v(vref)[last] lt 0.5) + (v(vref)[last] gt 1.1)
@@ -76,7 +76,7 @@ end
 echo "trim_code = $&code"
 
 * run mode at the found code and at mid-scale: CAL falls at 2 us after the operating
-* point, or at 40 us after a start-up from zero when that point is false
+* point, or at 100 us after a start-up from zero when that point is false
 setplot const
 let vref_run = vector(2)
 let vos_run = vector(2)
@@ -93,12 +93,12 @@ foreach word $&code 32
   let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
   if bad gt 0
     let false_ops = false_ops + 1
-    alter vcal pwl = [ 0 $&supply 40e-6 $&supply 40.05e-6 0 ]
-    tran 50n 63u uic
-    meas tran ical_now find i(viprobe) at=39.9u
-    meas tran vref_now avg v(vref) from=58u to=63u
-    meas tran ty_now avg v(xdut.ty) from=58u to=63u
-    meas tran tx_now avg v(xdut.tx) from=58u to=63u
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran ical_now find i(viprobe) at=99.9u
+    meas tran vref_now avg v(vref) from=118u to=123u
+    meas tran ty_now avg v(xdut.ty) from=118u to=123u
+    meas tran tx_now avg v(xdut.tx) from=118u to=123u
   else
     meas tran ical_now find i(viprobe) at=1.9u
     meas tran vref_now avg v(vref) from=20u to=25u

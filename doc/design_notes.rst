@@ -374,7 +374,8 @@ Resistor unit of L = 80 um, for CPU time
   four. A whole-circuit run now holds 139 units (114 drawn, four of them dummies, and 25
   in the bias block) in place of 245. The same startup run (tt, 50 us ramp, extracted)
   cost 605.9 CPU-s against 786.7 for the old netlist run beside it (sim ``startup``, one
-  run each at the same time), 23 % less. The probe of the DC benches is now one L = 80
+  run each at the same time, the new one with the held start-up that was later
+  withdrawn), 23 % less. The probe of the DC benches is now one L = 80
   unit at VREF/13, half of an R3 stage, so the benches print twice its current.
 
 False operating points in the trim search
@@ -405,8 +406,8 @@ Held state through the supply ramp (vref_held, attempt 2)
   on G (joined to GH in CAL) and the replica's on GH, so GH fell to 0.72 V (1.08 V of VSG
   against 0.78 V), the cascode bias PC collapsed to 0.1 V and VREF rose to 1.65 V. The
   replica amplifier could then raise GH only with its 0.25 uA tail into about 30 pF, about
-  0.01 V/us, so VREF was still 0.89 V 40 us later. The fix, all in the bias block and the
-  core's start-up:
+  0.01 V/us, so VREF was still 0.89 V 40 us later. The attempt, all in the bias block and
+  the core's start-up:
 
   - core_startup's sense node has 0.2 pF to VDD, so its pull-down stays off while G and
     GH are both still dark.
@@ -423,17 +424,28 @@ Held state through the supply ramp (vref_held, attempt 2)
     ramp coupled about 0.4 uA into B and held START low, and START has 0.2 pF to VDD so
     that the injector fires early in a fast ramp.
 
-  The held supply current rises by about 4 uA (42.7 uA held at tt). Held VREF after the
+  The held supply current rose by about 4 uA (42.7 uA held at tt). Held VREF after the
   50 us ramp now stays within 1.48 % (tt), 0.82 % (ss_cold) and 1.91 % (ff_hot) of
   0.8 V (``heldramp``, schematic), the held DC state within 1.96 % and the held current
   within 0.73 % (sim ``held``), iref_line 0.09 to 0.14 % (sim ``line``). After the 1 us
-  ramp it still misses: VREF is near 0 V at the end of the ramp at tt and ss_cold (99.8
+  ramp it still missed: VREF is near 0 V at the end of the ramp at tt and ss_cold (99.8
   and 100 %) and 0.85 V at ff_hot (13.3 %, peak 0.907 V). With a larger start-up
   reference GH and G were within 10 mV of their final values at 1.0 us at tt, but VREF
   was only 0.53 to 0.59 V: the core's cascode bias PC is held up by its coupling to VDD
   until the ramp ends, and the core has its headroom only above about 1.5 V, the last
   0.15 us of the ramp. VREF reaches 0.79 V about 4 us after the 1 us ramp at tt and is
   within 1 % about 14 us after it at ss_cold.
+
+  The attempt was withdrawn. In a whole sign-off run on this working tree the startup
+  bench at ss_cold (1.62 V) after the 1 us ramp calibrated to code 7 and ran at 0.669 V.
+  The DAC's reference line IREF carries the gates of 93 W4 L16 units, about 50 pF, and
+  charges at its own 0.23 uA: 0.27 V 20 us after release and 0.50 V at 40 us, so the
+  first three bits were decided on a DAC that had not started (waveforms of the same run
+  saved by hand). The old start-up's overshoot drives MRG hard for a few microseconds and
+  so charges IREF quickly, which is why CI run 3 calibrated at every corner. The bias
+  block and core_startup are back to the start-up of 5a313da with the new resistor
+  counts. The next attempt must first give IREF a pre-charge of its own (or a settle wait
+  against its measured settling), then take up the start-up above.
 
 A failed calibration after a 5 us ramp
   The startup bench at tt with a 5 us supply ramp (not a CI ramp; old netlist of

@@ -204,7 +204,10 @@ Findings of the first circuit's review
        the end of the supply ramp it is not met: 0.725 V at tt and 0.882 V at ff_hot at the
        end of the 50 us ramp, and after the 1 us ramp VREF is still near 0 V at the end
        of the ramp and then overshoots as the core starts, up to 1.65 V at tt (CI run 3,
-       90 to 107 %). Open in ``signoff/pending`` (``vref_held``).
+       90 to 107 %). A second attempt (a new held start-up) held VREF within 2 % after
+       the 50 us ramp but left the DAC reference uncharged when the search began, so
+       ss_cold after the 1 us ramp calibrated to code 7 in a whole sign-off run; it was
+       withdrawn (``doc/design_notes.rst``). Open in ``signoff/pending`` (``vref_held``).
    * - 15
      - At ss_cold the core's sources keep 0.27 V against a saturation voltage of 0.25 V, so
        the branch ratio follows the cascodes' threshold mismatch.

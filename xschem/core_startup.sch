@@ -72,11 +72,7 @@ C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {W1 L2: sinks tens of uA from G when starved, L2 for sub-nA leakage hot} 1950 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=CS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/capa.sym} 2240 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device=wire}
 C {lab_pin.sym} 2240 -30 0 0 {name=l29 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2240 30 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {0.2 pF to VDD: sense rides up with the supply, so the pull-down stays off while G and GH are both still dark} 2270 40 0 0 0.16 0.16 {}
-C {devices/capa.sym} 0 260 0 0 {name=CW1 m=1 value=5f footprint=1206 device=wire}
-C {lab_pin.sym} 0 230 0 0 {name=l31 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 0 290 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {wire estimate} 30 300 0 0 0.16 0.16 {}
+C {lab_pin.sym} 2240 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {wire estimate} 2270 40 0 0 0.16 0.16 {}

@@ -14,9 +14,8 @@ mos nfet_01v8 MNB 2 4 B B VSS VSS "W2 L4 diode"
 
 # start-up
 mos pfet_01v8 MSW 0.5 16 START VSS VDD VDD "weak always-on pull-up, about 0.4 uA; W0.42 L20 has a bad ss bin when hot"
-mos nfet_01v8 MSS 8 4 START hq VSS VSS "W8 L4 from hq, 1 uA: holds START low once running. On B it held START low through fast ramps, since the supply couples about 0.4 uA into MNB"
+mos nfet_01v8 MSS 4 4 START B VSS VSS "W4 L4: twice MNB, holds START low once running"
 mos nfet_01v8 MSI 1 1 A START VSS VSS "W1 L1 injector into the PMOS gates"
-mim CSU START VDD 10 10 "0.2 pF to VDD: START follows a fast supply ramp, so the injector fires before MSW alone could raise it"
 
 # amplifier bias out
 mos nfet_01v8 MNI 2 4 IBP B VSS VSS "W2 L4: 1 uA into the amplifier's diode"
@@ -52,23 +51,19 @@ mos nfet_01v8 MHQN 2 4 hq hq VSS VSS "W2 L4 diode"
 
 # replica amplifier: NMOS pair on hx and hy, loads on VDD so that both drains follow the
 # supply as GH does and the balance does not move with it
-mos nfet_01v8 MHT 16 4 htail hq VSS VSS "W16 L4 mirror: 2 uA tail, so GH slews about 70 mV/us into 30 pF"
-mos nfet_01v8_lvt MHA 16 2 hda hy htail VSS "lvt W16 L2: low VGS, the inputs sit at 0.5 V when hot"
-mos nfet_01v8_lvt MHB 16 2 GH hx htail VSS "lvt W16 L2, matches MHA"
-mos pfet_01v8_lvt MHLA 4 8 hda hda VDD VDD "lvt W4 L8 load diode"
-mos pfet_01v8_lvt MHLB 4 8 GH hda VDD VDD "lvt W4 L8 load"
+mos nfet_01v8 MHT 2 4 htail hq VSS VSS "W2 L4 mirror: 0.25 uA tail"
+mos nfet_01v8_lvt MHA 8 2 hda hy htail VSS "lvt W8 L2: low VGS, the inputs sit at 0.5 V when hot"
+mos nfet_01v8_lvt MHB 8 2 GH hx htail VSS "lvt W8 L2, matches MHA"
+mos pfet_01v8_lvt MHLA 2 8 hda hda VDD VDD "lvt W2 L8 load diode"
+mos pfet_01v8_lvt MHLB 2 8 GH hda VDD VDD "lvt W2 L8 load"
 
-# replica start-up: a source unit copy at GH against a current from A. The shortfall,
-# mirrored forty times, pulls GH down and fades out as the units reach about half their
-# run current, so it does not overshoot. Since A is PTAT, MHRP has a narrow window: at W8
-# the replica rested at ss_cold with its pnps off (below VEB/R2), and at W14 the start-up
-# still pulled against the amplifier at ff_hot and 125 C, which moved IREF with the supply.
-mos pfet_01v8_lvt MHS 5 18 hsense GH VDD VDD "core source unit; shorter or narrower copies ran ahead of the units at ss_cold and left the replica resting with its pnps off"
-mos nfet_01v8 MHSN 2 4 hsense hsense VSS VSS "W2 L4 diode"
-mos nfet_01v8 MHSM 2 4 hstart hsense VSS VSS "W2 L4 mirror"
-mos pfet_01v8_lvt MHRP 11 2 hstart A VDD VDD "lvt W11 L2: 0.55 of an MA unit, about 0.28 uA, PTAT"
-mos nfet_01v8 MHDD 1 2 hstart hstart VSS VSS "W1 L2 diode, carries the shortfall"
-mos nfet_01v8 MHPD 40 2 GH hstart VSS VSS "W40 L2 mirror at MHDD's own L; hstart sits near VSS once running"
+# replica start-up: pulls GH down while a source unit copy carries less than an eighth
+# of MHQ's current, about 6 % of its own
+mos pfet_01v8_lvt MHS 5 18 hsense GH VDD VDD "core source unit"
+mos nfet_01v8 MHR 1 16 hsense hq VSS VSS "W1 L16: an eighth of MHQN, which runs PTAT"
+mos pfet_01v8 MHIP 0.42 2 hstart hsense VDD VDD "W0.42 L2 inverter"
+mos nfet_01v8 MHIN 0.42 2 hstart hsense VSS VSS "W0.42 L2 inverter"
+mos nfet_01v8 MHPD 1 2 GH hstart VSS VSS "W1 L2 pull-down, L2 for low leakage hot"
 
 # copy of GH for the amplifier preset, so that the amplifier's unbalance during HOLD
 # never reaches the core's gate

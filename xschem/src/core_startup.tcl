@@ -12,6 +12,4 @@ mos pfet_01v8 MIP 0.42 2 start sense VDD VDD "W0.42 L2 inverter, sense is at a r
 mos nfet_01v8 MIN 0.42 2 start sense VSS VSS "W0.42 L2 inverter"
 mos nfet_01v8 MPD 1 2 G start VSS VSS "W1 L2: sinks tens of uA from G when starved, L2 for sub-nA leakage hot"
 
-mim CS sense VDD 10 10 "0.2 pF to VDD: sense rides up with the supply, so the pull-down stays off while G and GH are both still dark"
-
 wire CW1 sense 5f

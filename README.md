@@ -37,9 +37,9 @@ estimated wire loads.
 ![bgr_core as drawn, 401 x 260 um](doc/bgr_core_layout.png)
 
 GH, the gate that holds the core during calibration, comes from a replica of the core
-balanced by its own small amplifier, so the held core runs within about 1 % of its run
+balanced by its own small amplifier, so the held core runs within about 2 % of its run
 current at every corner, and IREF, the DAC's reference, is a cascoded copy of it that
-moves less than 0.2 % over the supply range. Every resistor is built from one
+moves less than 0.3 % over the supply range. Every resistor is built from one
 res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
 
 ## Ports
