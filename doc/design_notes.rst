@@ -394,7 +394,11 @@ False operating points in the trim search
   from all nodes at zero with the supply on, CAL held high and the bits at the trial
   code, read at 40 us; the run-mode transients take the same start-up, with CAL falling
   at 40 us, when their own operating point is false. One of those ss_cold samples then
-  reads code 29, 803.1 mV and 0.18 mV at the inputs with two redone points. The bench
+  reads code 29, 803.1 mV and 0.18 mV at the inputs with two redone points. With the
+  start-up of 5a313da (next note) the line bench at ss_cold and -40 C needed more: its
+  start-up from zero pulls GH to 0.41 V and VREF to 1.5 V, and VREF is back below 1.1 V
+  only after about 50 us (0.795 V at 100 us). Every redone point now runs 100 us, with
+  the supply sources of the line, psr and dip benches held steady for it. The bench
   prints the count as ``false_ops``. The other DC benches with the same search (drift,
   line, line_ends, psr, dip, op_zero, sensitivity, budget) redo a false search point the
   same way.

@@ -279,7 +279,7 @@ Findings of the first circuit's review
      - serious
      - Every DC bench gives the replica's nodes a nodeset. Every trim search checks each
        point (VREF 0.5 to 1.1 V, GH 0.3 to 1.6 V) and redoes a false one as a start-up
-       from zero with CAL held high, read at 40 us; the mismatch bench does the same for
+       from zero with CAL held high, read at 100 us; the mismatch bench does the same for
        its run-mode transients.
      - ``mismatch`` on 30 samples, which prints ``false_ops``.
      - The sample of CI run 3 reproduces with signoff's start-up file (GH at 0 V, hy at
