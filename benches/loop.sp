@@ -30,10 +30,14 @@ Iinj 0 g dc 0 ac 0
 * core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
 .nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
+.nodeset v(g)={vdd - 0.8} v(gc)={vdd - 0.8} v(out)={vdd - 0.8}
 
 .control
 set num_threads=1
-option reltol=1e-6 rshunt=1e12
+* G, GC and OUT start near their values and Newton gets 1000 iterations before gmin
+* stepping: at the end codes at tt, gmin and source stepping land on a false point of the
+* replica's resistor body (hy at -2489 V, GH at 0 V), and neither change alone avoids it
+option reltol=1e-6 rshunt=1e12 itl1=1000
 
 * run-mode operating point, checked before it is used, with the branch current from the probe
 op

@@ -75,8 +75,8 @@ mos pfet_01v8_lvt MGHC_1 5 18 gh1 GHC VDD VDD "series pair at half current: the 
 mos pfet_01v8_lvt MGHC_2 5 18 GHC GHC gh1 VDD "lower half of the stack"
 
 # reference current to the DAC, cascoded so that it does not move with the supply
-mos pfet_01v8_lvt MRG_1 4.4 18 RG GH VDD VDD "W4.4, two L18 in series: about 0.45 of the core unit current, 0.24 uA at tt"
-mos pfet_01v8_lvt MRG_2 4.4 18 RC GH RG VDD "lower half of the L36 stack, the kit has no lvt above L20"
+mos pfet_01v8_lvt MRG_1 4.56 18 RG GH VDD VDD "W4.56, two L18 in series: about 0.47 of the core unit current, 0.25 uA at tt, so the DAC step sits in the middle of its window"
+mos pfet_01v8_lvt MRG_2 4.56 18 RC GH RG VDD "lower half of the L36 stack, the kit has no lvt above L20"
 mos pfet_01v8_lvt MRC 8 1 IREF HPC RC VDD "cascode from the replica's bias"
 
 wire CW1 GH 20f
