@@ -451,6 +451,37 @@ Held state through the supply ramp (vref_held, attempt 2)
   counts. The next attempt must first give IREF a pre-charge of its own (or a settle wait
   against its measured settling), then take up the start-up above.
 
+DAC step centred in its window
+  CI run 4 (3a2a90c, an own run of .ci/run on a clean clone) read 23.72 mV of DAC range and a
+  0.391 mV step on the first of the five tt mismatch samples, against the 24 mV floor; the
+  other four gave 25.6 to 26.7 mV. The halved resistor count changed which random draw
+  each device gets, so these are new samples, and the step's spread over them is about
+  +-8 %. At 0.431 mV nominal the step sat low in its window (24/63 = 0.381 to 0.5 mV).
+  MRG, which sets IREF, is now W = 4.56 um in place of 4.4 um, 3.6 % more current: the
+  step reads 0.446 mV at tt, 0.449 at ss_cold and 0.444 at ff_hot, and the five tt
+  samples 0.404 to 0.465 mV and 24.5 to 27.7 mV (sim ``dac``). At ss_cold the first
+  sample reads 23.97 mV; the rows hold the samples at tt only.
+
+A false operating point in the loop bench
+  In CI run 4 the loop bench at tt and codes 0 and 63 found its operating point with the
+  replica's hy at -2489 V and GH at 0 V, so IREF ran far too high, the core sat at
+  9.46 uA and 480 mV at the amplifier inputs, and no crossover was found. Neither gmin
+  stepping of 20 or 100 steps (another false point at 0.25 uA), source stepping, KLU, a
+  larger gmin, a looser reltol nor a nodeset on G alone avoided it. A nodeset of G, GC
+  and OUT at VDD - 0.8 V together with 1000 Newton iterations before gmin stepping gives
+  the right point (3.44 uA and -13.8 mV at code 0, the code's own offset) and 73.3 to
+  82.3 degrees at every corner and end code (sim ``loop``).
+
+False operating points in the run-mode transients (open)
+  CI run 5 (fd2f0d0) failed: the drift bench at tt read 4503 ppm/C and the line bench at
+  tt and -40 C 363 mV and 79 % of IREF, each from one transient whose starting operating
+  point (CAL high at the found code) was false; CI run 4 had passed both with a DAC
+  reference 3.6 % lower. Only the trim searches and the mismatch bench's run-mode
+  transients check their starting point so far. The drift and line benches (and psr,
+  line_ends and dip) must check the first point of every transient and redo a false one
+  as a start-up from zero, as the mismatch bench does; the line bench's supply sweep then
+  needs its own timeline.
+
 A failed calibration after a 5 us ramp
   The startup bench at tt with a 5 us supply ramp (not a CI ramp; old netlist of
   5a313da, extracted core) ended at code 0 with VREF at 0.932 V, and held VREF between

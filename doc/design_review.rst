@@ -286,7 +286,10 @@ Findings of the first circuit's review
        -5.8e8 V at code 48). On the L80 netlist, with the first version of the redo (a
        transient from the code-32 point), 30 tt samples give 4.68 mV (sim ``mismatch``);
        at ss_cold the code-32 point itself was false on three of 18 samples, which the
-       start-up from zero now redoes (one of them reads code 29 and 803.1 mV).
+       start-up from zero now redoes (one of them reads code 29 and 803.1 mV). The loop
+       bench's own operating point fell on the same kind of false point at tt and codes 0
+       and 63 in CI run 4; a nodeset of G, GC and OUT with 1000 Newton iterations now
+       finds the right one (``doc/design_notes.rst``).
    * - 21
      - The second circuit doubles the cost of a whole-circuit run (971 to 1349 CPU-s in CI
        run 3, against 502 to 634 in CI run 2), past the budget of 12 CPU-minutes a run

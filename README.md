@@ -149,29 +149,32 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
 everything from source, runs `make test`, and prints the CPU time of `make test` and the
 `cpu_s` figure that every whole-circuit run prints (ngspice's user plus system time). The
-whole-circuit runs are memory-bound. The second circuit about doubles the cost of a run,
-so `make test` runs sign-off six benches at a time (`SIGNOFF_JOBS`) to stay inside CI's
-two hours on this machine, and the CPU budget (12 CPU-minutes a run, 180 for `make test`)
-is missed; it stands in `signoff/pending`. Figures of CI run 3 (5a313da, a clean clone on
-the 8-core machine with ../shared beside it and an empty HOME, 2026-12-25): `make test`
-459.5 CPU-minutes, 80.6 minutes of wall time, 34 passed, 0 failed, SIGNOFF PASS for
-`bgr_core` and SIGNOFF OPEN for `selfcal_ref`. Each whole-circuit run simulates the ramp
-and 105 us after reset release:
+whole-circuit runs are memory-bound. The second circuit about doubled the cost of a run
+(CI run 3); halving the resistor units (one unit of L = 80 um, `doc/design_notes.rst`)
+took back about a third of it. `make test` still runs sign-off six benches at a time
+(`SIGNOFF_JOBS`), and the CPU budget (12 CPU-minutes a run, 180 for `make test`) is still
+missed; it stands in `signoff/pending`. Figures of CI run 5 (fd2f0d0, a clean clone on the
+8-core machine with ../shared beside it and an empty HOME, 2026-12-26): `make test`
+311.7 CPU-minutes, 53.7 minutes of wall time, 36 passed, 1 failed: SIGNOFF PASS for
+`bgr_core`, SIGNOFF FAIL for `selfcal_ref`, because the drift bench at tt (4503 ppm/C) and
+the line bench at tt and -40 C (363 mV) started a run-mode transient from a false
+operating point, which only the trim searches check so far (`doc/design_notes.rst`).
+Each whole-circuit run simulates the ramp and 105 us after reset release:
 
-| run (corner, ramp, mismatch sample) | cpu_s, CI run 3 | cpu_s, CI run 2 |
+| run (corner, ramp, mismatch sample) | cpu_s, CI run 5 | cpu_s, CI run 3 |
 |---|---|---|
-| ff_hot_tramp_1e-06 | 1229 | 603 |
-| ff_hot_tramp_5e-05 | 1221 | 604 |
-| ss_cold_tramp_1e-06 | 1349 | 634 |
-| ss_cold_tramp_5e-05 | 1307 | 627 |
-| tt_tramp_1e-06 | 1133 | 502 |
-| tt_tramp_5e-05 | 1063 | 504 |
-| tt_tramp_5e-05_sample_1 | 971 | 576 |
-| tt_tramp_5e-05_sample_2 | 1010 | 587 |
-| tt_tramp_5e-05_sample_3 | 1105 | 587 |
-| tt_tramp_5e-05_sample_4 | 1051 | 584 |
-| tt_tramp_5e-05_sample_5 | 1019 | 588 |
-| all eleven | 12458 (208 CPU-minutes) | 6396 (107 CPU-minutes) |
+| ff_hot_tramp_1e-06 | 734 | 1229 |
+| ff_hot_tramp_5e-05 | 784 | 1221 |
+| ss_cold_tramp_1e-06 | 806 | 1349 |
+| ss_cold_tramp_5e-05 | 804 | 1307 |
+| tt_tramp_1e-06 | 671 | 1133 |
+| tt_tramp_5e-05 | 683 | 1063 |
+| tt_tramp_5e-05_sample_1 | 836 | 971 |
+| tt_tramp_5e-05_sample_2 | 821 | 1010 |
+| tt_tramp_5e-05_sample_3 | 770 | 1105 |
+| tt_tramp_5e-05_sample_4 | 797 | 1051 |
+| tt_tramp_5e-05_sample_5 | 791 | 1019 |
+| all eleven | 8498 (142 CPU-minutes) | 12458 (208 CPU-minutes) |
 
 CI run 2 (7f864c5, the first circuit, two benches at a time) took 77 minutes and 153.1
 CPU-minutes for `make test`. CI run 1 (f2ab87b, the first circuit with eight benches at
