@@ -69,14 +69,23 @@ let cal_ibranch_ua = 2e6 * ibranch
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 
-* run mode from the CAL solution at each temperature
+* run mode from the CAL solution at each temperature; a false starting point is redone as a
+* start-up from zero with CAL falling at 100 us
 setplot const
 let vrun = vector(12)
 let i = 0
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   set temp = $t
   tran 50n 25u
-  meas tran vsettled avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vsettled avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+  else
+    meas tran vsettled avg v(vref) from=20u to=25u
+  end
   let vrun[i] = vsettled
   let i = i + 1
 end

@@ -80,19 +80,28 @@ let drive = vector(5)
 let error = vector(5)
 let iref = vector(5)
 save all @m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id]
+let shift = 0
 tran 50n 120u
+let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+if bad gt 0
+  let shift = 98e-6
+  alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+  alter vdd pwl = [ 0 $&supply 118e-6 $&supply 118.2e-6 1.62 138e-6 1.62 138.2e-6 1.71 158e-6 1.71 158.2e-6 1.80 178e-6 1.80 178.2e-6 1.89 198e-6 1.89 198.2e-6 1.98 218e-6 1.98 ]
+  tran 50n 218u uic
+end
 * DAC reference current, from the drain of its cascode
 let idac = abs(@m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id])
 let i = 0
 foreach tend 40u 60u 80u 100u 120u
-  let window = $tend - 5u
-  meas tran vr avg v(vref) from=$&window to=$tend
-  meas tran vo avg v(out) from=$&window to=$tend
-  meas tran vy avg v(xdut.ty) from=$&window to=$tend
-  meas tran vx avg v(xdut.tx) from=$&window to=$tend
+  let stop = $tend + shift
+  let window = stop - 5u
+  meas tran vr avg v(vref) from=$&window to=$&stop
+  meas tran vo avg v(out) from=$&window to=$&stop
+  meas tran vy avg v(xdut.ty) from=$&window to=$&stop
+  meas tran vx avg v(xdut.tx) from=$&window to=$&stop
   let vrun[i] = vr
   let drive[i] = vo
-  meas tran ir avg idac from=$&window to=$tend
+  meas tran ir avg idac from=$&window to=$&stop
   let error[i] = vy - vx
   let iref[i] = ir
   let i = i + 1
