@@ -476,11 +476,12 @@ False operating points in the run-mode transients (open)
   CI run 5 (fd2f0d0) failed: the drift bench at tt read 4503 ppm/C and the line bench at
   tt and -40 C 363 mV and 79 % of IREF, each from one transient whose starting operating
   point (CAL high at the found code) was false; CI run 4 had passed both with a DAC
-  reference 3.6 % lower. Only the trim searches and the mismatch bench's run-mode
-  transients check their starting point so far. The drift and line benches (and psr,
-  line_ends and dip) must check the first point of every transient and redo a false one
-  as a start-up from zero, as the mismatch bench does; the line bench's supply sweep then
-  needs its own timeline.
+  reference 3.6 % lower. The drift, line and line_ends benches now check the first
+  point of each run-mode transient and redo a false one as a start-up from zero with CAL
+  falling at 100 us (the supply sweep moved 98 us later); at tt the two failing cases
+  then read 35.7 ppm/C and 0.129 mV with 0.269 % (sim ``drift`` and ``line``, a8d4117).
+  The psr and dip benches do not check their transients yet, and no whole CI ran after
+  this change.
 
 A failed calibration after a 5 us ramp
   The startup bench at tt with a 5 us supply ramp (not a CI ramp; old netlist of
