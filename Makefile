@@ -14,11 +14,11 @@ CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
         res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings step \
-        check-blocks clean
+        check-blocks logic-compare code-compare clean
 
-# main job: whole-circuit power-up at tt
-all: netlists logic
-	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --samples 0
+# main job: everything that the benches simulate, then the whole-circuit power-up at tt
+all: netlists logic layout
+	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --samples 0 --out build/main
 
 netlists: $(NETLISTS) build/tian/ref_analog_tian.spice
 
@@ -44,16 +44,11 @@ include layout/layout.mk
 # test command: the project's own short tests, then sign-off
 test: own-tests signoff
 
-own-tests: netlists logic
+own-tests: netlists logic layout
 	bash tests/run_own_tests.sh
 
-# The whole-circuit runs are memory-bound: with eight benches at once on the 8-core machine
-# (CI run 1 in the README) they cost 707 to 1061 CPU-s each, with two at once (CI run 2)
-# 502 to 634. The second circuit (replica bias, larger core, drawn core) costs about twice
-# that a run (971 to 1349 in CI run 3), so sign-off runs six benches at a time to stay
-# inside CI's two hours here (80.6 minutes in CI run 3); the CPU budget for a 2-core
-# machine is missed (signoff/pending, cpu-budget).
-SIGNOFF_JOBS ?= 6
+# sign-off runs as many benches at once as the machine has cores
+SIGNOFF_JOBS ?= $(shell nproc)
 
 # the drawn core alone first, then the macro with the core extracted
 signoff: netlists logic layout
@@ -102,6 +97,32 @@ crossings: netlists
 mismatch-budget: netlists
 	signoff sim $(CONFIG) budget --corner tt --schematic --out build/budget_tt
 	signoff sim $(CONFIG) budget --corner ss_cold --schematic --out build/budget_ss_cold
+
+# The whole circuit with the logic co-simulated and on the kit's transistor-level cells:
+# every corner after the 1 us ramp and two mismatch samples at tt, about an hour of CPU
+COMPARED := trim_code vref_v vos_after_mv t_cal_us t_done_us idd_ua
+
+build/logic_compare/startup_cells.sp: benches/startup.sp benches/cells_deck.tcl
+	@mkdir -p $(@D)
+	tclsh benches/cells_deck.tcl $< $@
+
+logic-compare: netlists logic layout build/logic_compare/startup_cells.sp
+	signoff sim -j 4 benches/logic_compare.toml startup startup_cells --corner tt,ss_cold,ff_hot \
+	    --at tramp=1e-6 --samples 0 --out build/logic_compare/corners
+	signoff sim -j 4 benches/logic_compare.toml startup startup_cells --corner tt \
+	    --at tramp=5e-5 --samples 2 --out build/logic_compare/samples
+	tclsh benches/compare_runs.tcl build/logic_compare/corners/spec/startup \
+	    build/logic_compare/corners/spec/startup_cells $(COMPARED) cpu_s
+	tclsh benches/compare_runs.tcl -by sample build/logic_compare/samples/spec/startup \
+	    build/logic_compare/samples/spec/startup_cells $(COMPARED) cpu_s
+
+# On 30 mismatch samples at tt, the code that the whole circuit finds against the code of
+# the DC search of the same sample (the mismatch bench), within one code
+code-compare: netlists logic layout
+	signoff sim -j 4 $(CONFIG) startup --corner tt --at tramp=5e-5 --samples 30 --out build/code_compare/startup
+	signoff sim -j 4 $(CONFIG) mismatch --corner tt --samples 30 --out build/code_compare/mismatch
+	tclsh benches/compare_runs.tcl -by sample -within 1 build/code_compare/mismatch/spec/mismatch \
+	    build/code_compare/startup/spec/startup trim_code vos_after_mv
 
 # the amplifier's and the comparator's own benches, at tt
 check-blocks: netlists

@@ -1,32 +1,25 @@
 * startup: whole-circuit power-up, calibration and settling
 .include $ROOT/spice/selfcal_ref.spice
 .include $ROOT/spice/ref_analog.spice
-.include $ROOT/build/logic/cal_sar.spice
+.include $ROOT/build/logic/cal_sar_cosim.spice
 .param tramp=50u
 .param trelease={tramp + 1u}
+* input offset of the amplifier (V), as a threshold shift of its input pair
+.param vos=0
 
 * Step control, measured on this bench (doc/design_notes.rst): the step is capped at 100 ns
 * (tmax in the tran line), because with 250 ns the run fell into a false solution of the
-* resistor's behavioural body after DONE. KLU solves this mostly-logic matrix in about 20 %
-* less time. Device bypass saved nothing here and put 0.1 mV of false ripple on VREF.
+* resistor's behavioural body after DONE. KLU solves this matrix in about 20 % less time.
 .options klu
 
 * supply through its package and grid resistance
 VSUP vsup 0 pwl(0 0 {tramp} {vdd})
 RSUP vsup vdd 2
 
-* reset release 1 us after the ramp, clock at 1 MHz, both from 1 kOhm drivers
+* reset release 1 us after the ramp, clock at 1 MHz with 5 ns edges, both from 1 kOhm drivers
 VRST rst_source 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vdd})
 RRST rst_source rst_n 1k
-* The clock's 5 ns edges are written as four 1.25 ns pieces with a corner 20 ns before each
-* edge, so that every edge is reached by a short step: after a long quiet step into an
-* edge the kit's flops lost or repeated counts, and with a plain pulse ngspice crossed an
-* edge in 1.5 ns steps while the clock buffer switched inside one of them.
-VCLK clk_source 0 pwl(0 0 {tramp + 230n} 0
-+ {tramp + 250n} 0 {tramp + 251.25n} {vdd * 0.25} {tramp + 252.5n} {vdd * 0.5} {tramp + 253.75n} {vdd * 0.75} {tramp + 255n} {vdd}
-+ {tramp + 730n} {vdd}
-+ {tramp + 750n} {vdd} {tramp + 751.25n} {vdd * 0.75} {tramp + 752.5n} {vdd * 0.5} {tramp + 753.75n} {vdd * 0.25} {tramp + 755n} 0
-+ {tramp + 1230n} 0 {tramp + 1250n} 0) r={tramp + 250n}
+VCLK clk_source 0 pulse(0 {vdd} {tramp + 250n} 5n 5n 495n 1u)
 RCLK clk_source clk 1k
 
 XDUT vdd 0 clk rst_n vref done trim5 trim4 trim3 trim2 trim1 trim0 selfcal_ref
@@ -44,6 +37,7 @@ XLT0 trim0 0 0 vdd vdd trim0_b sky130_fd_sc_hd__inv_1
 
 Vpar release_time 0 {trelease}
 Vramp ramp_end 0 {tramp}
+Voffset offset_level 0 {vos}
 
 * probe for the measures: VREF less 0.8 V, so that their seven digits resolve 1 nV
 Bdev vref_dev 0 V = V(vref) - 0.8
@@ -51,19 +45,51 @@ Bdev vref_dev 0 V = V(vref) - 0.8
 .control
 set num_threads=1
 
-* The part powers up from nothing, so the run starts from every node at 0 V (uic): the
-* operating point at a 0 V supply is not unique with the resistor's behavioural body.
 let trel = @vpar[dc]
 let tramp_end = @vramp[dc]
 let tsettle = trel + 100u
-let tfinal = trel + 101u
-let tstop = trel + 105u
+let tfinal = trel + 140u
+let tstop = trel + 145u
+
+* Input offset: the INP units' threshold shifts by +vos/2 and the INN units' by -vos/2, on
+* top of the delvto that the kit already gives each device for its corner and mismatch, so
+* a positive vos acts as though INP sat vos lower. The shift is read back from the devices.
+let offset = @voffset[dc]
+if offset ne 0
+  let shift_inp = 0
+  let shift_inn = 0
+  foreach unit 1 2 3 4
+    let before = @m.xdut.xref.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    let after = before + offset / 2
+    alter @m.xdut.xref.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+    let shift_inp = shift_inp + (@m.xdut.xref.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+    let before = @m.xdut.xref.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    let after = before - offset / 2
+    alter @m.xdut.xref.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+    let shift_inn = shift_inn + (@m.xdut.xref.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+  end
+  let vos_in_mv = 1000 * (shift_inp - shift_inn)
+  if abs(vos_in_mv - 1000 * offset) gt 1e-6
+    echo "startup: the input pair took $&vos_in_mv mV of offset, not the one asked for"
+    quit 1
+  end
+else
+  let vos_in_mv = 0
+end
+
 save v(vref) v(vref_dev) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(xdut.xref.tx) v(xdut.xref.ty) v(xdut.cal)
+* ngspice drops trtol to 1 for a circuit with XSPICE devices, which cost 15 % more CPU here
+* for the same result; the analog part keeps the default of 7.
+set xtrtol=7
+
+* The part powers up from nothing, so the run starts from every node at 0 V (uic): the
+* operating point at a 0 V supply is not unique with the resistor's behavioural body.
 tran 100n $&tstop 0 100n uic
 
-* VREF 100 us after release against its final value, the mean over the next 4 us (whole
-* clock periods). The signed difference and the peak-to-peak ripple in that window are
-* printed too, so that a settled figure can be told from two samples of one flat line.
+* VREF 100 us after release against its final value, the mean over 140 to 145 us (whole
+* clock periods), so that a slow tail after the settling point shows. The signed difference
+* and the peak-to-peak ripple in the final window are printed too, so that a settled figure
+* can be told from two samples of one flat line.
 meas tran dev_settle find v(vref_dev) at=$&tsettle
 meas tran dev_final avg v(vref_dev) from=$&tfinal to=$&tstop
 meas tran dev_max max v(vref_dev) from=$&tfinal to=$&tstop
@@ -102,6 +128,7 @@ echo "vref_v = $&vref_v"
 echo "settle_pct = $&settle_pct"
 echo "dsettle_uv = $&dsettle_uv"
 echo "ripple_uv = $&ripple_uv"
+echo "vos_in_mv = $&vos_in_mv"
 echo "vos_after_mv = $&vos_after_mv"
 echo "trim_code = $&code"
 echo "t_cal_us = $&t_cal_us"

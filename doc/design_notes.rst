@@ -557,3 +557,72 @@ The resistor's temperature coefficient
   figures in this session (``resistor-tc`` in ``signoff/pending``). By hand estimate one
   R2 stage (2.5 % of R2) moves the slope by about 35 ppm/C, so the centring is one stage
   more CTAT weight with R3 trimmed back to 0.8 V, checked against all three rows.
+
+Third pass: the logic co-simulated
+----------------------------------
+
+The logic in Icarus inside ngspice
+  Every whole-circuit bench now runs ``cal_sar`` as its synthesised kit-cell netlist
+  (``build/logic/cal_sar.v``) in Icarus through ngspice's ``d_cosim``. ``flow/cosim.tcl``
+  writes two short files from that netlist: a wrapper module with a timescale and the same
+  scalar ports, and a subcircuit ``cal_sar`` with the transistor netlist's name and port
+  order, so the top level is unchanged. Each input is loaded by the Liberty capacitance of
+  the cell pins on its net (2.1 fF on CLK, 8.7 fF on RST_N, 3.8 fF on CMP), divided by the
+  supply in a B source and read by an ``adc_bridge`` at half the supply. Each output leaves
+  a ``dac_bridge`` of 0 to 1 V, is scaled by the supply in a B source and drives its net
+  through 4.7 kOhm, about the output resistance of a _1 cell (3.3 and 6.1 kOhm from the
+  slopes of dfrtp_1's Q transition tables at tt). The cells run with unit delays of 1 ns.
+  At tt after the 50 us ramp the co-simulated run gives code 31, 0.80433 V and 0.2056 mV
+  at the inputs, exactly as the transistor-level logic on the same bench, with CAL and
+  DONE 3 ns later (sim ``startup``, two runs side by side on the committed bench of
+  94f4e80 and on the co-simulated one, 532 and 126 CPU-s with other runs beside them).
+  What it leaves out is written in the README.
+
+Two failures on the way
+  Icarus refused the first wrapper because its instance was named ``logic``, a
+  SystemVerilog keyword. signoff checks that the file named in ``sim_args`` exists and
+  links it into the run folder, so the compiled logic is written without the ``.vvp``
+  extension that Icarus would add and is named as it is.
+
+Step control with XSPICE devices
+  ngspice drops trtol from 7 to 1 as soon as a circuit holds an XSPICE device ("Reducing
+  trtol to 1 for xspice 'A' devices"), so the co-simulated run took more time points than
+  the transistor-level run had. The control variable ``xtrtol`` sets it back. The clock's
+  four pieces an edge, which the transistor-level flops needed, are also not needed by
+  Icarus. Four variants of the same deck (tt, 50 us ramp, six runs at once on this
+  machine) all gave code 31, 0.80433 V and 0.2056 mV:
+
+  ================================  ==========  ==========  =====
+  variant                           iterations  timepoints  cpu_s
+  ================================  ==========  ==========  =====
+  clock in pieces, trtol 1          34,429      14,960      139.5
+  clock in pieces, xtrtol 7         28,212      12,277      120.8
+  plain 5 ns pulse, trtol 1         25,823      10,177      104.7
+  plain 5 ns pulse, xtrtol 7        19,834      7,602       78.5
+  ================================  ==========  ==========  =====
+
+  The held-VREF figure reads 9.30 % with trtol 1 and 9.52 % with 7, where the
+  transistor-level run (trtol 7) read 9.51 %. The bench keeps the plain pulse and
+  ``xtrtol`` 7. The comparison deck with the transistor-level logic is written from the
+  bench by ``benches/cells_deck.tcl``, which puts back the clock in pieces (the same
+  waveform with more breakpoints) for the kit's flops.
+
+The input offset of the startup bench
+  The parameter ``vos`` shifts the threshold of the amplifier's four INP units by
+  +vos/2 and of the four INN units by -vos/2. The kit keeps each device's corner and
+  mismatch shift in its instance ``delvto``, so the bench reads each device's ``delvto``
+  first, adds the shift with ``alter`` and reads it back; a run whose read-back differs
+  from ``vos`` stops. Reading ``delvto`` before any analysis works, and the altered value
+  holds into the transient. A vector name built as ``@$dev[delvto]`` from a variable that
+  holds the whole device path crashed ngspice (segmentation fault); ``{$unit}`` inside the
+  name works. At tt after the 50 us ramp +5 mV moves the code from 31 to 20, 11 steps of
+  the 0.446 mV step, and leaves 0.44 mV at the inputs, in 89.7 CPU-s
+  (``tests/offset_known.sh`` in the own tests, on the bench as committed).
+
+The final value after settling
+  The startup bench took its final value as the mean of 101 to 105 us after release, 1 us
+  after its settling point, so ``settle_pct`` could not see a slow tail and read exactly 0
+  in co-simulated runs, where nothing moves after DONE. The final value is now the mean
+  of 140 to 145 us after release. The known-answer case ``startup_tail`` has VREF 0.5 %
+  low at 100 us and creeping to its final value by 120 us; the old window read it as
+  about 0.06 %.

@@ -53,12 +53,12 @@ Findings of the plan's review
      - serious
      - Three clocks a bit: trial loaded with OUT held at GH, OUT released, comparator fired
        in the low half of the next clock, CMP taken on the rising edge after.
-     - ``function_tt`` on the whole circuit; the on-chip code against the DC-search code on
-       30 samples is a recorded target that is not built yet.
-     - Open: in 10 of 11 whole-circuit runs the logic's state machine did not finish (a
-       simulator accuracy problem, ``signoff/pending``); the run that calibrated (ss_cold,
-       1 us ramp) left 0.18 mV at the inputs with code 31 (run). The 30-sample comparison is
-       open.
+     - ``function_tt`` on the whole circuit; ``make code-compare``, the on-chip code
+       against the DC-search code on 30 samples.
+     - The first circuit's runs did not finish the search (finding 13); since then every
+       whole-circuit run calibrates. On 30 samples at tt the on-chip code equals the
+       DC-search code on 29 and is one code apart on one, with the logic co-simulated
+       (``make code-compare``, section below).
    * - 4
      - The sigma budget left out tap-ratio mismatch, M1 against M2, and the offset gain of
        about 12.
@@ -302,6 +302,218 @@ Findings of the first circuit's review
      - One startup run (tt, 50 us ramp, extracted core) 605.9 against 786.7 CPU-s for the
        old netlist beside it (sim ``startup``). The budget is still missed; open in
        ``signoff/pending`` (``cpu-budget``).
+
+Findings of the second circuit's review
+---------------------------------------
+
+The second circuit was reviewed by running a clean clone as CI would, by running the
+whole-circuit bench with other supply ramps, with an offset source in series with the
+amplifier's input and with the logic co-simulated, and by reading the netlists and running
+the bias block alone. The numbering continues the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 22
+     - A 1 ms supply ramp: at tt the whole circuit ends with VREF at 0.103 V and 14.7 uA;
+       at ss_cold DONE rises while VREF is 0.18 V. GH rests at 1.25 V with the replica's
+       and the core's pnps off, so neither amplifier sees an error, and the replica's
+       start-up lets go at about 31 nA a unit.
+     - fatal
+     - A replica start-up that lets go only above VEB/R2 at -40 C, against a reference
+       that does not come from GH.
+     - Rows on ``bias_start`` with 1 ms and 10 ms ramps and on the whole circuit with a
+       1 ms ramp, at every corner.
+     - Open (``slow-ramp`` in ``signoff/pending``).
+   * - 23
+     - ss_cold, 1 us ramp, a part with 9 mV of input offset: the search ends at code 43
+       (-9 mV: code 18) instead of about 52 (11), 3.9 mV (3.1 mV) from null, because GH is
+       still 37 to 90 mV above its final value while the bits are decided.
+     - serious
+     - The search starts on a settled DAC reference.
+     - A row on the whole circuit with a real input offset of +-12 mV at every corner and
+       both ramps. The startup bench now takes the offset as ``vos``, a threshold shift of
+       the input pair on top of the kit's own.
+     - Known answer at tt after the 50 us ramp: +5 mV moves the code from 31 to 20 and
+       leaves 0.44 mV at the inputs (``tests/offset_known.sh``, own). The fix and its row
+       are open (``offset-settle``).
+   * - 24
+     - ss_cold, -40 C, a part with a real 12 mV offset: the trim found at 1.62 V moves VREF
+       by 9.8 and 10.0 mV from 1.62 to 1.98 V, because the input-referred trim weight
+       follows the amplifier's uncascoded bias; ``line_ends`` and ``psr`` inject their
+       offset as DAC-like units, which hide it.
+     - serious
+     - The trim weight held within 1 % over the supply; the trimmed benches take a real
+       offset.
+     - ``line_trimmed`` and ``psr_trimmed`` on a real offset; the DAC range at 1.62 and
+       1.98 V at every corner.
+     - Open (``trim-supply``).
+   * - 25
+     - CI on a machine of this project's kind, set to 2 cores: ``make test`` took 180
+       CPU-minutes, 93 of them in the eleven whole-circuit runs at 451 to 575 CPU-s each.
+     - serious
+     - The whole-circuit benches co-simulate the logic: its kit-cell netlist in Icarus
+       through ngspice's ``d_cosim``, with bridges that follow the supply, written by
+       ``flow/cosim.tcl`` from the synthesised netlist. The logic's transistors keep a row
+       of their own (``logic_transistors``, bench ``logic_cells`` at every corner).
+       Sign-off runs as many benches at once as the machine has cores.
+     - ``cpu_s`` of every whole-circuit run and the CPU time of ``make test``, printed by
+       CI; ``make logic-compare`` (below).
+     - RESULT25
+   * - 26
+     - ``make``, the main job, stops on a fresh clone at "there is no file
+       build/layout/bgr_core.mag".
+     - serious
+     - ``make`` builds the netlists, the logic and the drawn core before its run.
+     - CI runs ``make`` on its clean clone before ``make test``.
+     - RESULT26
+   * - 27
+     - The mismatch budget shifts four of the eight source units of a branch, so M1 to M3
+       count at half their weight, and its R3 row still describes 13 L40 units.
+     - minor
+     - Budget with all eight units and the L80 counts.
+     - ``make mismatch-budget``.
+     - Open (``budget-units``).
+   * - 28
+     - The 3x3 pnp array has no dummy ring; trim_dac's bit inverters are pfet L0.15, which
+       leak about 1 uA at ff, 125 C; the startup bench's final value was the mean 1 us
+       after its 100 us point, so ``settle_pct`` could not see a slow tail.
+     - minor
+     - A dummy ring or a note with the gradient's effect; longer inverters; the final
+       value read well after the settling point.
+     - DRC and LVS of the redrawn core; ``startup``.
+     - The final value is now the mean of 140 to 145 us after release; the known-answer
+       case ``startup_tail`` (0.5 % low at 100 us, settled by 120 us) reads 0.5 % (own).
+       The dummy ring and the inverters are open (``core-dummies``).
+
+The logic co-simulated against its transistors
+----------------------------------------------
+
+``make logic-compare`` runs the startup bench (logic co-simulated) and the same deck with
+the logic's transistor-level cells (``benches/cells_deck.tcl`` swaps the include and
+writes the clock edges in pieces, the same waveform with more breakpoints) through
+``benches/logic_compare.toml``, on the extracted core: every corner after the 1 us ramp and
+the first two mismatch samples at tt after the 50 us ramp. Differences are the
+transistor-level run less the co-simulated one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - run
+     - code
+     - VREF, V
+     - offset left, mV
+     - CAL and DONE, us after release
+     - supply, uA
+     - cpu_s
+   * - tt, 1 us ramp
+     - 31, same
+     - 0.80433, same
+     - 0.2056, same
+     - 39.2571, 55.2563; -3.9, -3.2 ns
+     - 38.891; +0.038
+     - 88.3; 684.9
+   * - ss_cold, 1 us ramp
+     - 31, same
+     - 0.800764, same
+     - 0.2027, same
+     - 39.2570, 55.2566; -2.9, -2.6 ns
+     - 31.815; +0.026
+     - 86.3; 739.5
+   * - ff_hot, 1 us ramp
+     - 31, same
+     - 0.804541, same
+     - 0.1789, same
+     - 39.2566, 55.2577; -3.6, -4.7 ns
+     - 49.153; +0.252
+     - 82.7; 680.7
+   * - tt sample 1, 50 us ramp
+     - 34, same
+     - 0.803766; +1.829 mV
+     - 0.2922; -0.3 uV
+     - 39.2571, 55.2570; -4.2, -4.2 ns
+     - 38.614; +0.060
+     - 65.3; 550.6
+   * - tt sample 2, 50 us ramp
+     - 31, same
+     - 0.797016; +0.438 mV
+     - 0.2721; -0.6 uV
+     - 39.2571, 55.2570; -4.1, -4.1 ns
+     - 39.352; +0.103
+     - 61.6; 555.6
+
+Each cell gives the co-simulated figure, then the transistor-level run's difference (or
+both CPU times). Up to eight runs shared the machine.
+
+The code and the offset left at the inputs agree in every run, and VREF agrees at the
+corners. CAL and DONE come 3 to 5 ns later co-simulated, from the cells' 1 ns unit delays
+and the bridges' 1 ns edges. On the two mismatch samples VREF differs by 1.83 and 0.44 mV.
+That is not the co-simulation: the co-simulated deck of sample 1 with the transistor-level
+logic added unconnected and unpowered after the macro reads 0.805595 V, the
+transistor-level figure to the last digit (a hand run of the kit's deck). The logic's 898
+transistors draw from the kit's random sequence, and some analog devices then get other
+draws. The delvto of the 136 MOSFETs of the core, the bias block and the core's start-up,
+the amplifier's units that were printed, the pnps' is and bf and the resistor heads were
+printed in both decks and are equal, so the devices that move were not found; the
+resistor bodies, whose values ngspice does not print, are left.
+What the co-simulation leaves out shows in the other two columns: the logic's own supply
+current (the transistor-level logic draws 0.026 to 0.25 uA more after DONE, most at ff_hot)
+and the clock's coupling onto VREF, 2.9 to 8.2 uV of peak-to-peak ripple in the final
+window with transistor-level cells and none co-simulated, which is also why ``settle_pct``
+and ``done_error_pct`` differ in their last digits.
+
+On-chip code against the DC search
+----------------------------------
+
+``make code-compare`` runs the startup bench (whole circuit, logic co-simulated, tt, 50 us
+ramp) and the mismatch bench (DC search of the same sign test on the analog blocks) on the
+same 30 samples at tt. Both decks instance the analog blocks first, so the amplifier and
+the DAC get the same draws in both: the codes spread from 26 to 39 over the samples and
+pair up, and where the codes are equal the offsets left at the inputs agree within 7 uV.
+VREF is not compared sample by sample, since some analog devices get other draws in decks
+with other devices after them (previous section). The compare script is ``benches/compare_runs.tcl``, with known answers in
+``tests/compare_runs_check.sh``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - figure, 30 samples at tt
+     - on chip (``startup``)
+     - DC search (``mismatch``)
+   * - samples with the same code in both
+     - 29
+     - 29
+   * - samples one code apart
+     - 1 (sample 4: 31)
+     - 1 (sample 4: 30)
+   * - samples further apart
+     - 0
+     - 0
+   * - codes
+     - 26 to 39
+     - 26 to 39
+   * - largest offset left at the inputs, mV
+     - 0.428
+     - 0.426
+   * - VREF mean and sigma over the samples, mV
+     - 803.51 and 3.47
+     - 803.87 and 3.40
+
+On sample 4 the on-chip search kept code 31, which leaves 0.033 mV at the inputs, where the
+DC search took 30 and 0.391 mV: the decision at the last bit sits within a few tens of
+microvolts of the comparator's threshold, and the comparator with the loop's real settling
+chose the better side. Finding 3 is met on these samples (``pairs_within = 30`` of 30). One
+DC search redid two false operating points (``false_ops``). The co-simulated runs cost 69.7
+to 113.8 CPU-s each, with up to seven other runs on the machine.
 
 Crossed corners
 ---------------

@@ -7,7 +7,8 @@ LOGIC_IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s cal_sar_tb
 
 .PHONY: logic test-logic test-logic-spice
 
-logic: $(LOGIC_BUILD)/cal_sar.v $(LOGIC_BUILD)/cal_sar.spice
+logic: $(LOGIC_BUILD)/cal_sar.v $(LOGIC_BUILD)/cal_sar.spice $(LOGIC_BUILD)/cal_sar_cosim.spice \
+       $(LOGIC_BUILD)/cal_sar_cosim
 
 # abc can hang when TMPDIR is unset and TERM is dumb
 $(LOGIC_BUILD)/cal_sar.v: rtl/cal_sar.sv flow/synth.tcl
@@ -17,6 +18,18 @@ $(LOGIC_BUILD)/cal_sar.v: rtl/cal_sar.sv flow/synth.tcl
 $(LOGIC_BUILD)/cal_sar.spice: $(LOGIC_BUILD)/cal_sar.v flow/write_cdl.tcl
 	openroad -no_init -exit flow/write_cdl.tcl > $(LOGIC_BUILD)/write_cdl.log 2>&1 \
 	    || { tail -20 $(LOGIC_BUILD)/write_cdl.log; exit 1; }
+
+# Co-simulation view for the whole-circuit benches: the synthesised netlist in Icarus
+# through ngspice's d_cosim. sim_args names the compiled file as signoff finds it, under
+# $ROOT, which signoff writes for every run.
+LOGIC_LIBERTY = $(LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+$(LOGIC_BUILD)/cal_sar_cosim.v $(LOGIC_BUILD)/cal_sar_cosim.spice &: $(LOGIC_BUILD)/cal_sar.v flow/cosim.tcl
+	tclsh flow/cosim.tcl $< $(LOGIC_LIBERTY) '$$ROOT/$(LOGIC_BUILD)/cal_sar_cosim' \
+	    $(LOGIC_BUILD)/cal_sar_cosim.v $(LOGIC_BUILD)/cal_sar_cosim.spice
+
+$(LOGIC_BUILD)/cal_sar_cosim: $(LOGIC_BUILD)/cal_sar_cosim.v $(LOGIC_BUILD)/cal_sar.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s cal_sar_cosim -o $@ $^ $(LOGIC_CELL_MODELS)
 
 # Testbench on the RTL and on the synthesised netlist
 $(LOGIC_BUILD)/cal_sar_tb_rtl.vvp: tests/cal_sar_tb.sv rtl/cal_sar.sv
@@ -40,33 +53,8 @@ test-logic: $(LOGIC_BUILD)/cal_sar_tb_rtl.vvp $(LOGIC_BUILD)/cal_sar_tb_netlist.
 	done; \
 	exit $$status
 
-# Transistor-level run of 65 us at three corners, a few CPU-minutes each: one deck a
-# corner states the kit's corner, temperature, supply and netlist, then the common body.
-# each corner: the kit's library corner, temperature and supply
-LOGIC_SPICE_CORNERS = tt ss_cold ff_hot
-logic_corner_tt = tt 27 1.8
-logic_corner_ss_cold = ss -40 1.62
-logic_corner_ff_hot = ff 125 1.98
-
-$(LOGIC_BUILD)/cal_sar_tran_%.sp: tests/cal_sar_tran.sp $(LOGIC_BUILD)/cal_sar.spice flow/logic.mk
-	{ echo "* cal_sar on the kit's cells at $*: written by flow/logic.mk from tests/cal_sar_tran.sp"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(word 1,$(logic_corner_$*))"; \
-	  echo ".include $(LOGIC_CELLS)/spice/sky130_fd_sc_hd.spice"; \
-	  echo ".include $(CURDIR)/$(LOGIC_BUILD)/cal_sar.spice"; \
-	  echo ".temp $(word 2,$(logic_corner_$*))"; \
-	  echo ".param supply=$(word 3,$(logic_corner_$*))"; \
-	  cat tests/cal_sar_tran.sp; } > $@
-
-test-logic-spice: $(LOGIC_SPICE_CORNERS:%=$(LOGIC_BUILD)/cal_sar_tran_%.sp)
-	@status=0; \
-	for corner in $(LOGIC_SPICE_CORNERS); do \
-	    log=$(LOGIC_BUILD)/cal_sar_tran_$$corner.log; \
-	    ngspice -b $(LOGIC_BUILD)/cal_sar_tran_$$corner.sp > $$log 2>&1 || tail -20 $$log; \
-	    grep -E '^(code|t_[a-z_]+_us|supply_current_ua|cpu_s) ' $$log | sed "s/^/$$corner: /"; \
-	    if grep -q '^cal_sar_tran: PASS' $$log; then \
-	        echo "PASS test-logic-spice $$corner"; \
-	    else \
-	        echo "FAIL test-logic-spice $$corner"; status=1; \
-	    fi; \
-	done; \
-	exit $$status
+# The logic on the kit's transistor-level cells at the three corners (row logic_transistors
+# of make test), a few CPU-minutes each
+test-logic-spice: logic
+	signoff sim -j 3 signoff/selfcal_ref.toml logic_cells --corner tt,ss_cold,ff_hot --samples 0 \
+	    --out $(LOGIC_BUILD)/logic_cells

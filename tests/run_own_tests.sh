@@ -33,6 +33,12 @@ while read -r bench case; do
     check "known answer $case" tclsh tests/known_answer.tcl "benches/$bench.sp" "tests/cases/$case.cir"
 done < tests/known_answer.list
 
+# the input offset of the startup bench, on the whole circuit
+check "offset known answer" bash tests/offset_known.sh
+
+# the comparison of two sets of runs
+check "run comparison" bash tests/compare_runs_check.sh
+
 # the CPU-time figure that every whole-circuit run prints
 check "cpu time figure" bash tests/cpu_time_check.sh
 

@@ -1,7 +1,7 @@
 * The startup bench on a part whose DONE never rises, which must fail
 * expect_failure
-.param vdd=1.8 tramp=50u trelease=51u
-* from_bench Vpar Vramp VSUP RSUP Bdev
+.param vdd=1.8 tramp=50u trelease=51u vos=0
+* from_bench Vpar Vramp Voffset VSUP RSUP Bdev
 .subckt fake_ref
 Vty ty 0 0.45
 Vtx tx 0 0.45

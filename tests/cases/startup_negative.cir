@@ -13,8 +13,8 @@
 * expect vref_held_min_v 0.79 0.05
 * expect vref_held_max_v 0.8701 0.01
 * expect vref_held_pct 8.7625 0.05
-.param vdd=1.8 tramp=50u trelease=51u
-* from_bench Vpar Vramp VSUP RSUP Bdev
+.param vdd=1.8 tramp=50u trelease=51u vos=0
+* from_bench Vpar Vramp Voffset VSUP RSUP Bdev
 .subckt fake_ref
 Vty ty 0 0.4497
 Vtx tx 0 0.45

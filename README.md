@@ -69,6 +69,32 @@ CLK input buffer and the clock gate's input still see the clock, so CLK may keep
 or stop after DONE. A new RST_N low clears DONE, restarts the logic's clock and repeats the
 calibration; without a clock the macro stays held with CAL high.
 
+## Simulating the whole circuit
+
+The whole-circuit benches run every analog block as transistors, with the core as drawn
+and extracted, and the logic co-simulated: the kit-cell netlist that Yosys writes
+(`build/logic/cal_sar.v`) runs in Icarus inside ngspice through `d_cosim`, with unit cell
+delays of 1 ns. `flow/cosim.tcl` writes the wrapper module and a bridge subcircuit of the
+same name and ports as the transistor netlist from that netlist, so the co-simulated logic
+is always the one the flow writes. Its inputs are loaded by the cells' pin capacitance
+from Liberty and read at half the supply, and its outputs follow the supply through about
+a _1 cell's output resistance. The rows `startup`, `function`, `function_tt`,
+`supply_current`, `done_valid` and `vref_held` come from these runs. The logic's
+transistors keep a row of their own, `logic_transistors`: the `logic_cells` bench runs one
+search against a known code on the kit's transistor-level cells at every corner and counts
+the failed checks of the code and of the CAL, DONE and comparator-clock edges.
+
+The co-simulation leaves out the logic's own supply current and the clock's coupling onto
+VREF. `make logic-compare` ran both views on the same decks (every corner after the 1 us
+ramp and two mismatch samples at tt, `doc/design_review.rst`): the trim code, VREF at the
+corners and the offset left at the amplifier inputs agree, CAL and DONE come 3 to 5 ns
+later co-simulated, the transistor-level logic draws 0.026 uA (ss_cold) to 0.25 uA
+(ff_hot) more supply current after DONE and puts 2.9 to 8.2 uV of clock ripple on VREF,
+and a run costs 62 to 88 CPU-s co-simulated against 551 to 740 on transistors.
+On the two mismatch samples VREF differs by 0.44 and 1.83 mV, because the logic's
+transistors change which random draws some analog devices get; the same co-simulated deck
+with those transistors added unconnected reads the transistor-level VREF exactly.
+
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
@@ -132,13 +158,14 @@ Rows not yet met, and parts not yet built, are listed with their reasons in
 
 | command | what it does |
 |---|---|
-| `make` | the main job: netlists, logic, and the whole-circuit power-up at tt with a 50 us ramp, printing VREF, the trim code, the residual offset, the time CAL fell and the time DONE rose |
+| `make` | the main job: netlists, logic, the drawn core, then the whole-circuit power-up at tt with a 50 us ramp (into `build/main`), printing VREF, the trim code, the residual offset, the time CAL fell and the time DONE rose |
 | `make test` | the test command: the project's own short tests (`tests/run_own_tests.sh`), then `signoff run` on `signoff/bgr_core.toml` (the drawn core: DRC, LVS, extraction, its own row and the planted layout fault) and on `signoff/selfcal_ref.toml` |
-| `make test-logic`, `make test-logic-spice` | the calibration logic alone: in Icarus on the RTL and the kit-cell netlist (part of `make test`), and as the kit's transistor-level cells at tt, ss_cold and ff_hot (outside `make test`: about 11 CPU-minutes; last run on this commit's logic: right code and DONE time at all three, 217 to 227 CPU-s each) |
+| `make test-logic`, `make test-logic-spice` | the calibration logic alone: in Icarus on the RTL and the kit-cell netlist (part of `make test`), and on the kit's transistor-level cells at tt, ss_cold and ff_hot (the `logic_cells` bench of row `logic_transistors`, which `make test` also runs) |
 | `make layout`, `make layout-png` | draw `bgr_core` in Magic into `build/layout`, and its picture `doc/bgr_core_layout.png` |
 | `make op-from-zero`, `make supply-dip`, `make sensitivity`, `make res-unit` | recorded runs of the design review |
 | `make mismatch-budget`, `make mismatch-devices` | VREF against a small shift of each matched group, and the kit's mismatch of single device pairs |
 | `make dac-samples`, `make crossings`, `make resistor-tc` | recorded runs: the DAC on 30 mismatch samples, each block's shortest bench at crossed corners, and drift with the resistor's temperature coefficient restored in a copy of the netlists |
+| `make logic-compare`, `make code-compare` | recorded runs: the whole circuit with the logic co-simulated against the same circuit on the logic's transistor-level cells, and the code that the whole circuit finds on 30 mismatch samples against the DC search of the same samples |
 
 The project needs `signoff`, the sign-off command installed on this machine, beside
 ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and the sky130A
