@@ -300,8 +300,8 @@ Findings of the first circuit's review
        half of every Newton iteration. Sign-off still runs six benches at a time.
      - CI prints ``make test``'s CPU time and every run's ``cpu_s``.
      - One startup run (tt, 50 us ramp, extracted core) 605.9 against 786.7 CPU-s for the
-       old netlist beside it (sim ``startup``). The budget is still missed; open in
-       ``signoff/pending`` (``cpu-budget``).
+       old netlist beside it (sim ``startup``). The budget was met only with the logic
+       co-simulated (finding 25).
 
 Findings of the second circuit's review
 ---------------------------------------
@@ -366,14 +366,21 @@ the bias block alone. The numbering continues the table above.
        Sign-off runs as many benches at once as the machine has cores.
      - ``cpu_s`` of every whole-circuit run and the CPU time of ``make test``, printed by
        CI; ``make logic-compare`` (below).
-     - RESULT25
+     - CI run 6 (5bbee14, a clean clone, 8 cores, ``run``): ``make test`` 113.9
+       CPU-minutes against 120, 18.8 minutes of wall time; the eleven whole-circuit runs of
+       sign-off 51.4 to 81.7 CPU-s each (451 to 575 before), and the own test's offset run
+       94.8; row ``logic_transistors`` met at tt, ss_cold and ff_hot (0 failed checks,
+       163.5 to 176.8 CPU-s a corner). The co-simulated and the transistor-level runs give
+       the same code and offset left at the inputs at every corner and on two samples
+       (``make logic-compare``, below).
    * - 26
      - ``make``, the main job, stops on a fresh clone at "there is no file
        build/layout/bgr_core.mag".
      - serious
      - ``make`` builds the netlists, the logic and the drawn core before its run.
      - CI runs ``make`` on its clean clone before ``make test``.
-     - RESULT26
+     - CI run 6: ``make`` on the clean clone built the netlists, the logic and the core
+       and ran the main job (code 31, 0.80433 V, 84.3 CPU-s) before ``make test``.
    * - 27
      - The mismatch budget shifts four of the eight source units of a branch, so M1 to M3
        count at half their weight, and its R3 row still describes 13 L40 units.

@@ -98,57 +98,56 @@ with those transistors added unconnected reads the transistor-level VREF exactly
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 3 below (5a313da, a clean clone). In every row the core is the
+`make test` in CI run 6 below (5bbee14, a clean clone). In every row the core is the
 drawn layout, extracted by Magic with capacitance only (the run's netlist folder holds
 `bgr_core.spice` as extracted); the other blocks are schematics with estimated wire
-loads, which is why signoff labels the rows "on the schematic". "Not measured" marks the
-rows whose parts are not built. The sigma row is spoiled by one sample (of 30) whose DC
-trim search landed on a false operating point and then ran at VREF 1.74 V; the other 29
-samples give 4.56 mV (`signoff/pending`, rows `sigma` and `dc-search-op`). The held-VREF
-row misses after the 1 us ramp, where VREF is still near 0 V at the end of the ramp and
-then overshoots as the core starts (up to 1.65 V at tt).
+loads, which is why signoff labels the rows "on the schematic". The whole-circuit rows
+co-simulate the logic, as described above. "Not measured" marks the rows whose parts are
+not built. The held-VREF row misses after the 1 us ramp, where VREF is still near 0 V at
+the end of the ramp and then overshoots as the core starts (up to 1.65 V at tt).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 37.21 | ppm/C | ff_hot | 34.24 | 37.21 | met on the schematic |
-| VREF box drift after calibration, stretch goal | at most 40 | 37.21 | ppm/C | ff_hot | 34.24 | 37.21 | met on the schematic (stretch) |
-| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 170.85 | mV | tt, sigma of 30 samples | 170.85 | 170.85 | missed on the schematic |
-| VREF sigma after calibration, stretch goal | at most 2.5 | 170.85 | mV | tt, sigma of 30 samples | 170.85 | 170.85 | missed on the schematic (stretch) |
-| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.2777 | mV | tt, sigma of 30 samples | 1.2777 | 1.2777 | measured on the schematic (stretch) |
-| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 89.568 | mV | tt, sigma of 30 samples | 89.568 | 89.568 | measured on the schematic (stretch) |
-| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.3836 | mV | ff_hot temp=125 | 0.1088 | 0.3836 | met on the schematic |
-| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.503 | dB | ff_hot vdd=1.62 | 46.503 | 55.095 | met on the schematic |
-| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 1.74e-06 | % | ff_hot tramp=1e-06 | 7.4921e-08 | 1.74e-06 | met on the schematic |
-| phase margin of the amplifier loop through the core | at least 55 | 73.057 | deg | ss_cold | 73.057 | 80.237 | met on the schematic |
-| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 38.863 | uA | tt tramp=5e-05 | 38.863 | 38.863 | met on the schematic |
-| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 26.447 | mV | ff_hot | 26.447 | 26.927 | met on the schematic |
-| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.433 | mV | ss_cold | 0.4296 | 0.433 | met on the schematic |
-| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.3762 | mV | tt tramp=5e-05 sample 4 | 0.1291 | 0.3762 | met on the schematic |
-| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80461 | V | ff_hot tramp=1e-06 | 0.80084 | 0.80461 | met on the schematic |
-| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.33225 | % | tt tramp=1e-06 | 0 | 0.33225 | met on the schematic |
+| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 37.231 | ppm/C | ff_hot | 34.302 | 37.231 | met on the schematic |
+| VREF box drift after calibration, stretch goal | at most 40 | 37.231 | ppm/C | ff_hot | 34.302 | 37.231 | met on the schematic (stretch) |
+| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 3.3969 | mV | tt, sigma of 30 samples | 3.3969 | 3.3969 | met on the schematic |
+| VREF sigma after calibration, stretch goal | at most 2.5 | 3.3969 | mV | tt, sigma of 30 samples | 3.3969 | 3.3969 | missed on the schematic (stretch) |
+| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.3162 | mV | tt, sigma of 30 samples | 1.3162 | 1.3162 | measured on the schematic (stretch) |
+| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.11535 | mV | tt, sigma of 30 samples | 0.11535 | 0.11535 | measured on the schematic (stretch) |
+| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.3865 | mV | ff_hot temp=125 | 0.1133 | 0.3865 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.477 | dB | ff_hot vdd=1.62 | 46.477 | 55.182 | met on the schematic |
+| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 2.4865e-07 | % | tt tramp=5e-05 | 0 | 2.4865e-07 | met on the schematic |
+| phase margin of the amplifier loop through the core | at least 55 | 74.021 | deg | ss_cold | 74.021 | 80.782 | met on the schematic |
+| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 38.891 | uA | tt tramp=5e-05 | 38.891 | 38.891 | met on the schematic |
+| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 27.304 | mV | ff_hot | 27.304 | 27.899 | met on the schematic |
+| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.4492 | mV | ss_cold | 0.4439 | 0.4492 | met on the schematic |
+| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.3605 | mV | tt tramp=5e-05 sample 3 | 0.0327 | 0.3605 | met on the schematic |
+| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80454 | V | ff_hot tramp=1e-06 | 0.80076 | 0.80454 | met on the schematic |
+| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.97853 | % | tt tramp=1e-06 | 0 | 0.97853 | met on the schematic |
 | real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
 | self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.3414 | mV | ff_hot side=1 temp=125 | 0.0219 | 0.3414 | met on the schematic |
-| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.008547 | % | ss_cold tramp=1e-06 | 0.00014591 | 0.008547 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79574 | V | ss_cold | 0.79574 | 0.79955 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80963 | V | ff_hot | 0.80597 | 0.80963 | met on the schematic |
-| VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 1.276 | % | ff_hot temp=-40 | 0.71054 | 1.276 | met on the schematic |
-| core branch current held from GH against its run current at the same code | at most 5 | 2.1588 | % | ff_hot temp=125 | 1.8485 | 2.1588 | met on the schematic |
-| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.28628 | % | ff_hot temp=-40 | 0.19147 | 0.28628 | met on the schematic |
-| supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 46.405 | dB | ff_hot side=2 vdd=1.62 | 46.405 | 57.971 | met on the schematic |
-| phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 72.398 | deg | ss_cold code=63 | 72.398 | 81.7 | met on the schematic |
-| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4543 | mV | tt sample 2 | 0.4321 | 0.4543 | met on the schematic |
-| trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 26.098 | mV | tt sample 3 | 26.098 | 27.008 | met on the schematic |
-| VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 106.84 | % | tt tramp=1e-06 | 1.1816 | 106.84 | missed on the schematic |
+| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.3443 | mV | ff_hot side=1 temp=125 | 0.0144 | 0.3443 | met on the schematic |
+| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.0088468 | % | ss_cold tramp=1e-06 | 3.1907e-05 | 0.0088468 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79547 | V | ss_cold | 0.79547 | 0.79931 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80973 | V | ff_hot | 0.80606 | 0.80973 | met on the schematic |
+| VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 1.2744 | % | ff_hot temp=-40 | 0.70844 | 1.2744 | met on the schematic |
+| core branch current held from GH against its run current at the same code | at most 5 | 2.1672 | % | ff_hot temp=125 | 1.8577 | 2.1672 | met on the schematic |
+| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.28651 | % | ff_hot temp=-40 | 0.1915 | 0.28651 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 46.39 | dB | ff_hot side=2 vdd=1.62 | 46.39 | 58.156 | met on the schematic |
+| phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 73.32 | deg | ss_cold code=63 | 73.32 | 82.259 | met on the schematic |
+| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4652 | mV | tt sample 3 | 0.4041 | 0.4652 | met on the schematic |
+| trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 24.515 | mV | tt sample 1 | 24.515 | 27.61 | met on the schematic |
+| VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 106.67 | % | tt tramp=1e-06 | 1.1733 | 106.67 | missed on the schematic |
+| calibration logic on the kit's transistor-level cells: failed checks of one search (code, CAL and DONE edges, comparator clock) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The drawn core alone (`signoff run signoff/bgr_core.toml` in the same CI run) ends in
-SIGNOFF PASS: no DRC violation in Magic's rules or the kit's KLayout deck, LVS matched
-(226 devices, 7 ports), capacitance extracted, its own row (VREF where the taps balance,
-0.8032 to 0.8070 V) met at the three corners, and the planted layout fault caught.
+SIGNOFF PASS: no DRC violation in Magic's rules or the kit's KLayout deck, LVS matched,
+capacitance extracted, its own row (VREF where the taps balance, 0.8032 to 0.8070 V) met
+at the three corners, and the planted layout fault caught.
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints. The design review and its results are in
@@ -174,36 +173,35 @@ The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed 
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
-everything from source, runs `make test`, and prints the CPU time of `make test` and the
-`cpu_s` figure that every whole-circuit run prints (ngspice's user plus system time). The
-whole-circuit runs are memory-bound. The second circuit about doubled the cost of a run
-(CI run 3); halving the resistor units (one unit of L = 80 um, `doc/design_notes.rst`)
-took back about a third of it. `make test` still runs sign-off six benches at a time
-(`SIGNOFF_JOBS`), and the CPU budget (12 CPU-minutes a run, 180 for `make test`) is still
-missed; it stands in `signoff/pending`. Figures of CI run 5 (fd2f0d0, a clean clone on the
-8-core machine with ../shared beside it and an empty HOME, 2026-12-26): `make test`
-311.7 CPU-minutes, 53.7 minutes of wall time, 36 passed, 1 failed: SIGNOFF PASS for
-`bgr_core`, SIGNOFF FAIL for `selfcal_ref`, because the drift bench at tt (4503 ppm/C) and
-the line bench at tt and -40 C (363 mV) started a run-mode transient from a false
-operating point, which only the trim searches check so far (`doc/design_notes.rst`).
-Each whole-circuit run simulates the ramp and 105 us after reset release:
+everything from source, runs `make` (the main job) and then `make test`, and prints the
+CPU time of `make test` and the `cpu_s` figure that every whole-circuit run prints
+(ngspice's user plus system time), each against its budget: 120 CPU-minutes for
+`make test` and 3 CPU-minutes a whole-circuit run, so that CI fits two hours on a 2-core
+machine. CPU time moves with the machine's load, so CI prints these figures and does not
+judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`).
 
-| run (corner, ramp, mismatch sample) | cpu_s, CI run 5 | cpu_s, CI run 3 |
+CI run 6 (5bbee14, a clean clone on the 8-core machine with ../shared beside it and an
+empty HOME, 2026-12-26) was green: 43 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
+SIGNOFF OPEN for `selfcal_ref` (24 of 31 items, every open one in `signoff/pending`),
+18.8 minutes of wall time and 113.9 CPU-minutes for `make test`. The whole-circuit runs
+simulate the ramp and 145 us after reset release:
+
+| run (corner, ramp, mismatch sample) | cpu_s, CI run 6 (co-simulated logic) | cpu_s, CI run 5 (transistor-level logic) |
 |---|---|---|
-| ff_hot_tramp_1e-06 | 734 | 1229 |
-| ff_hot_tramp_5e-05 | 784 | 1221 |
-| ss_cold_tramp_1e-06 | 806 | 1349 |
-| ss_cold_tramp_5e-05 | 804 | 1307 |
-| tt_tramp_1e-06 | 671 | 1133 |
-| tt_tramp_5e-05 | 683 | 1063 |
-| tt_tramp_5e-05_sample_1 | 836 | 971 |
-| tt_tramp_5e-05_sample_2 | 821 | 1010 |
-| tt_tramp_5e-05_sample_3 | 770 | 1105 |
-| tt_tramp_5e-05_sample_4 | 797 | 1051 |
-| tt_tramp_5e-05_sample_5 | 791 | 1019 |
-| all eleven | 8498 (142 CPU-minutes) | 12458 (208 CPU-minutes) |
+| ff_hot_tramp_1e-06 | 66.9 | 734 |
+| ff_hot_tramp_5e-05 | 80.6 | 784 |
+| ss_cold_tramp_1e-06 | 62.2 | 806 |
+| ss_cold_tramp_5e-05 | 81.7 | 804 |
+| tt_tramp_1e-06 | 64.8 | 671 |
+| tt_tramp_5e-05 | 61.7 | 683 |
+| tt_tramp_5e-05_sample_1 | 60.7 | 836 |
+| tt_tramp_5e-05_sample_2 | 53.6 | 821 |
+| tt_tramp_5e-05_sample_3 | 57.1 | 770 |
+| tt_tramp_5e-05_sample_4 | 51.4 | 797 |
+| tt_tramp_5e-05_sample_5 | 62.1 | 791 |
+| all eleven | 703 (11.7 CPU-minutes) | 8498 (142 CPU-minutes) |
 
-CI run 2 (7f864c5, the first circuit, two benches at a time) took 77 minutes and 153.1
-CPU-minutes for `make test`. CI run 1 (f2ab87b, the first circuit with eight benches at
-once) took 33 minutes of wall time but 240.1 CPU-minutes, its whole-circuit runs 707 to
-1061 CPU-s each.
+CI makes two more whole-circuit runs: the main job's (84.3 CPU-s, before `make test`) and
+the own test of the input offset (94.8 CPU-s). The logic's transistor-level runs of row
+`logic_transistors` cost 163.5 to 176.8 CPU-s each. `make test` is 6 CPU-minutes under
+its budget.
