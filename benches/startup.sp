@@ -78,7 +78,7 @@ else
 end
 
 save v(vref) v(vref_dev) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(xdut.xref.tx) v(xdut.xref.ty) v(xdut.cal)
-* ngspice drops trtol to 1 for a circuit with XSPICE devices, which cost 15 % more CPU here
+* ngspice drops trtol to 1 for a circuit with XSPICE devices, which cost a third more CPU here
 * for the same result; the analog part keeps the default of 7.
 set xtrtol=7
 
