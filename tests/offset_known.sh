@@ -5,6 +5,7 @@
 set -u
 cd "$(dirname "$0")/.."
 out=build/tests/startup_offset
+mkdir -p build/tests
 signoff sim signoff/selfcal_ref.toml startup --corner tt --at tramp=5e-05 --at vos=5e-3 --samples 0 \
     --out "$out" > "$out.log" 2>&1
 logs=("$out"/spec/startup/*/run.log)
