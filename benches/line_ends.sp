@@ -32,24 +32,51 @@ Vpar supply_level 0 {vdd}
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
 .nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
 
-* DAC units (W4 L16, as in trim_dac) drawn from (side 1) or fed into (side 2) the folding
-* node FP stand for about 12 mV of amplifier offset. Their gates are the DAC's reference
-* gate, so the search ends near code 57 or 5 at every corner. The feeding side has 46
-* units, not 52, because its mirror's output sits a volt lower than its diode.
+* Part with a real input offset: side 1 is -12 mV and needs a code near the top of the
+* range, side 2 is +12 mV and needs one near the bottom.
 .param side=1
-Edraw gdraw 0 xdut.iref 0 {2 - side}
-Efeed gfeed 0 xdut.iref 0 {side - 1}
-XOFD xdut.fp gdraw 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52
-XOFF feed gfeed 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=46
-* the feeding mirror has a steady rail of its own, so the supply steps do not move it
-VOFS offset_rail 0 {vdd}
-XOFP feed feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOFM xdut.fp feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vside side_level 0 {side}
 
 .control
 set num_threads=1
 option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
+
+* The offset is a threshold shift of the input pair, +vos/2 on the INP units and -vos/2 on
+* the INN units, added to the kit's own delvto and read back, as in the startup bench.
+let side = @vside[dc]
+let offset = 0
+let target = -1
+if side eq 1
+  let offset = -0.012
+  let target = 58
+end
+if side eq 2
+  let offset = 0.012
+  let target = 5
+end
+if target lt 0
+  echo "line_ends: side must be 1 or 2"
+  quit 1
+end
+let shift_inp = 0
+let shift_inn = 0
+foreach unit 1 2 3 4
+  let before = @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  let after = before + offset / 2
+  alter @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+  let shift_inp = shift_inp + (@m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+  let before = @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  let after = before - offset / 2
+  alter @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+  let shift_inn = shift_inn + (@m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+end
+let vos_in_mv = 1000 * (shift_inp - shift_inn)
+if abs(vos_in_mv - 1000 * offset) gt 1e-6
+  echo "line_ends: the input pair took $&vos_in_mv mV of offset, not the one asked for"
+  quit 1
+end
+echo "vos_in_mv = $&vos_in_mv"
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
 * of the resistor body (GH near 0 V, VREF near 1.7 V) is redone as a start-up from zero
@@ -86,6 +113,10 @@ end
 let cal_ibranch_ua = 2e6 * ibranch
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
+if abs(code - target) gt 10
+  echo "line_ends: code $&code is not within 10 of $&target, the end that this offset needs"
+  quit 1
+end
 
 * run mode from the CAL solution, then the supply steps
 setplot const

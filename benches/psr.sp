@@ -28,17 +28,10 @@ XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 Vpar supply_level 0 {vdd}
 
-* a part that needs a trim near an end of the range, as in line_ends: 52 DAC units (W4 L16)
-* drawn from FP (side 1) or 46 fed into it (side 2), and side 0 is the nominal part
+* side 0 is the nominal part, and sides 1 and 2 are parts with a real input offset of -12 and
+* +12 mV that need a trim near the top and the bottom of the range, as in line_ends
 .param side=0
-Edraw gdraw 0 xdut.iref 0 {side * (2 - side)}
-Efeed gfeed 0 xdut.iref 0 {side * (side - 1) / 2}
-XOFD xdut.fp gdraw 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52
-XOFF feed gfeed 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=46
-* the feeding mirror has a steady rail of its own, so the supply steps do not move it
-VOFS offset_rail 0 {vdd}
-XOFP feed feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOFM xdut.fp feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vside side_level 0 {side}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
 * core's and its replica's nodes are started near their values.
@@ -49,6 +42,42 @@ XOFM xdut.fp feed offset_rail offset_rail sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf
 set num_threads=1
 option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
+
+* The offset is a threshold shift of the input pair, +vos/2 on the INP units and -vos/2 on
+* the INN units, added to the kit's own delvto and read back, as in the startup bench.
+let side = @vside[dc]
+let offset = 0
+let target = -1
+if side eq 1
+  let offset = -0.012
+  let target = 58
+end
+if side eq 2
+  let offset = 0.012
+  let target = 5
+end
+if (side ne 0) and (target lt 0)
+  echo "psr: side must be 0, 1 or 2"
+  quit 1
+end
+let shift_inp = 0
+let shift_inn = 0
+foreach unit 1 2 3 4
+  let before = @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  let after = before + offset / 2
+  alter @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+  let shift_inp = shift_inp + (@m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+  let before = @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  let after = before - offset / 2
+  alter @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+  let shift_inn = shift_inn + (@m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+end
+let vos_in_mv = 1000 * (shift_inp - shift_inn)
+if abs(vos_in_mv - 1000 * offset) gt 1e-6
+  echo "psr: the input pair took $&vos_in_mv mV of offset, not the one asked for"
+  quit 1
+end
+echo "vos_in_mv = $&vos_in_mv"
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
 * of the resistor body (GH near 0 V, VREF near 1.7 V) is redone as a start-up from zero
@@ -88,6 +117,10 @@ end
 let cal_ibranch_ua = 2e6 * ibranch
 echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
+if (target ge 0) and (abs(code - target) gt 10)
+  echo "psr: code $&code is not within 10 of $&target, the end that this offset needs"
+  quit 1
+end
 
 * run mode from the CAL solution
 tran 0.2u 380u

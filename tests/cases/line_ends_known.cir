@@ -1,19 +1,36 @@
-* Known supply law for the line_ends bench: VREF 5 mV/V, input error 0.2 mV/V, OUT following
-* VDD, 12.5 uA in the VREF branch
+* Known supply law for the line_ends bench on the -12 mV part: VREF 5 mV/V, input error
+* 0.2 mV/V, OUT following VDD, 12.5 uA in the VREF branch, and a comparison that keeps bits
+* up to code 57, one of the input devices already 3 mV off in the kit's own shift
 * expect dvref_mv 1.8 0.5
 * expect gain_db 73.979 0.2
-* expect trim_code 63 0
+* expect trim_code 57 0
+* expect vos_in_mv -12 0.001
 * expect cal_ibranch_ua 12.5 1
-.param vdd=1.8
-* from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0 VDD
+.param vdd=1.8 side=1
+* from_bench Vpar Vside VCAL VT5 VT4 VT3 VT2 VT1 VT0 VDD
 * from_bench BIPROBE VIPROBE
 * the probe unit carries half of the 12.5 uA branch
 IIPROBE iprobe 0 6.25u
-Vgh gh 0 0.5
+Bgh gh 0 V = v(vdd) - 0.7 - 1m * (57.5 - (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(supply_level))
 Bout out 0 V = v(vdd) - 0.7
 Bref vref 0 V = 0.8 + 5m * (v(vdd) - 1.8)
+.model fake_pmos pmos level=54
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b shift=0
+Msky130_fd_pr__pfet_01v8_lvt d g s b fake_pmos W=20u L=2u delvto={shift}
+.ends
+.subckt fake_amp
+XMIP1 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt shift=3m
+XMIP2 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIP3 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIP4 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIN1 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIN2 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIN3 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+XMIN4 0 0 0 0 sky130_fd_pr__pfet_01v8_lvt
+.ends
 .subckt fake_taps vdd
 Bty ty 0 V = 0.45 + 0.2m * (v(vdd) - 1.8)
 Vtx tx 0 0.45
+Xamp fake_amp
 .ends
 XDUT vdd fake_taps
