@@ -32,6 +32,10 @@ RSYB xdut.ty 0 1e15
 RS1 xdut.xcore.y xdut.xcore.e2 1e15
 RS3 vref 0 1e15
 
+* one resistor unit with about a stage's voltage across it, for the unit's value at the corner
+VRUNIT runit 0 0.05
+XRUNIT runit 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
+
 .control
 set num_threads=1
 option reltol=1e-5 rshunt=1e12
@@ -66,24 +70,29 @@ foreach bit 5 4 3 2 1 0
 end
 echo "trim_code = $&code"
 
-* vectors kept in the const plot, so that they outlive each transient
+* Vectors kept in the const plot, so that they outlive each transient. Every segment is a
+* chain of stages of two L80 units in parallel: R2a 7 stages, R2b 13, R1 2 and R3 13.
 setplot const
-let unit = 14.13e3
+let unit_ohm = vector(2)
 let base = vector(2)
-let counts = vector(6)
-let counts[0] = 7
-let counts[1] = 13
-let counts[2] = 7
-let counts[3] = 13
-let counts[4] = 2
-let counts[5] = 13
+let stages = vector(6)
+let stages[0] = 7
+let stages[1] = 13
+let stages[2] = 7
+let stages[3] = 13
+let stages[4] = 2
+let stages[5] = 13
 let k = vector(2)
 
 * run mode at the found code, with the source and cascode headroom
-save v(vref) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(vref) i(vrunit) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 50n 25u
 meas tran vbase avg v(vref) from=20u to=25u
 let base[0] = vbase
+meas tran iunit avg i(vrunit) from=20u to=25u
+let unit_ohm[0] = 0.05 / abs(iunit)
+let value = unit_ohm[0] / 1000
+echo "unit_kohm = $&value"
 let last = length(time) - 1
 let value = @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
 echo "source_margin_v = $&value"
@@ -92,7 +101,7 @@ echo "cascode_margin_v = $&value"
 
 * resistor segments, each lowered by 0.1 %: VREF change in mV for 1 %
 foreach shunt rsxa rsxb rsya rsyb rs1 rs3
-  let value = 999 * counts[k[0]] * unit
+  let value = 999 * stages[k[0]] * unit_ohm[0] / 2
   alter $shunt = $&value
   tran 50n 25u
   meas tran vnew avg v(vref) from=20u to=25u
@@ -102,28 +111,19 @@ foreach shunt rsxa rsxb rsya rsyb rs1 rs3
   let k[0] = k[0] + 1
 end
 
-* each source branch's four units 1 mV higher in threshold: VREF change in mV for 1 mV
+* each source branch's eight units 1 mV higher in threshold: VREF change in mV for 1 mV
 foreach branch 1 2 3
-  if $branch = 1
-    set units = ( @m.xdut.xcore.xm1_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  if $branch = 2
-    set units = ( @m.xdut.xcore.xm2_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  if $branch = 3
-    set units = ( @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  foreach dev $units
-    let value = $dev + 1e-3
-    alter $dev = $&value
+  foreach unit 1 2 3 4 5 6 7 8
+    let value = @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] + 1e-3
+    alter @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&value
   end
   tran 50n 25u
   meas tran vnew avg v(vref) from=20u to=25u
   let value = 1000 * (vnew - base[0])
   echo "m$branch = $&value"
-  foreach dev $units
-    let value = $dev - 1e-3
-    alter $dev = $&value
+  foreach unit 1 2 3 4 5 6 7 8
+    let value = @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - 1e-3
+    alter @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&value
   end
 end
 
