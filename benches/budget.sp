@@ -84,9 +84,17 @@ let stages[4] = 2
 let stages[5] = 13
 let k = vector(2)
 
-* run mode at the found code, with the source and cascode headroom
-save v(vref) i(vrunit) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* Run mode at the found code, with the source and cascode headroom. Each run below starts from
+* its own CAL operating point, and a false one is redone as a start-up from zero with CAL
+* falling at 100 us; a result that is still far from the base stops the bench.
+let false_ops = vector(2)
+save v(vref) v(gh) i(vrunit) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 50n 25u
+let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+if bad gt 0
+  echo "budget: false operating point in the base run"
+  quit 1
+end
 meas tran vbase avg v(vref) from=20u to=25u
 let base[0] = vbase
 meas tran iunit avg i(vrunit) from=20u to=25u
@@ -104,7 +112,20 @@ foreach shunt rsxa rsxb rsya rsyb rs1 rs3
   let value = 999 * stages[k[0]] * unit_ohm[0] / 2
   alter $shunt = $&value
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = -10 * 1000 * (vnew - base[0])
   echo "$shunt = $&value"
   alter $shunt = 1e15
@@ -118,7 +139,20 @@ foreach branch 1 2 3
     alter @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&value
   end
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = 1000 * (vnew - base[0])
   echo "m$branch = $&value"
   foreach unit 1 2 3 4 5 6 7 8
@@ -132,7 +166,20 @@ foreach dev @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcor
   let value = $dev + 1e-3
   alter $dev = $&value
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = 1000 * (vnew - base[0])
   echo "cascode = $&value"
   let value = $dev - 1e-3
@@ -140,18 +187,34 @@ foreach dev @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcor
 end
 
 * emitter areas 1 % larger, Q1 alone and then the Q2 group: VREF change in mV for 1 %
-alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
-tran 50n 25u
-meas tran vnew avg v(vref) from=20u to=25u
-let value = 1000 * (vnew - base[0])
-echo "q1 = $&value"
-alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1
-foreach dev @q.xdut.xcore.xq2_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_4.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_6.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_7.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_8.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area]
-  alter $dev = 1.01
+foreach group 1 2
+  if $group = 1
+    alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
+  else
+    alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1
+    foreach unit 1 2 3 4 5 6 7 8
+      alter @q.xdut.xcore.xq2_{$unit}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
+    end
+  end
+  tran 50n 25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
+  let value = 1000 * (vnew - base[0])
+  echo "q$group = $&value"
 end
-tran 50n 25u
-meas tran vnew avg v(vref) from=20u to=25u
-let value = 1000 * (vnew - base[0])
-echo "q2 = $&value"
+let value = false_ops[0]
+echo "false_ops = $&value"
 .endc
 .end

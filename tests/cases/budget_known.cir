@@ -19,6 +19,7 @@
 * expect cascode 0.03 2
 * expect q1 2.572 1
 * expect q2 -1.029 1
+* expect false_ops 0 0
 .param vdd=1.8 unit=28k
 * from_bench Vpar VCAL VHOLD VT5 VT4 VT3 VT2 VT1 VT0 VDD
 * from_bench RSXA RSXB RSYA RSYB RS1 RS3 VRUNIT XRUNIT
