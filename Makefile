@@ -18,7 +18,7 @@ CONFIG := signoff/selfcal_ref.toml
 
 # main job: everything that the benches simulate, then the whole-circuit power-up at tt
 all: netlists logic layout
-	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --samples 0 --out build/main
+	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --at vos=0 --samples 0 --out build/main
 
 netlists: $(NETLISTS) build/tian/ref_analog_tian.spice
 
@@ -119,7 +119,7 @@ logic-compare: netlists logic layout build/logic_compare/startup_cells.sp
 # On 30 mismatch samples at tt, the code that the whole circuit finds against the code of
 # the DC search of the same sample (the mismatch bench), within one code
 code-compare: netlists logic layout
-	signoff sim -j 4 $(CONFIG) startup --corner tt --at tramp=5e-5 --samples 30 --out build/code_compare/startup
+	signoff sim -j 4 $(CONFIG) startup --corner tt --at tramp=5e-5 --at vos=0 --samples 30 --out build/code_compare/startup
 	signoff sim -j 4 $(CONFIG) mismatch --corner tt --samples 30 --out build/code_compare/mismatch
 	tclsh benches/compare_runs.tcl -by sample -within 1 build/code_compare/mismatch/spec/mismatch \
 	    build/code_compare/startup/spec/startup trim_code vos_after_mv
