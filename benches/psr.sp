@@ -122,18 +122,43 @@ if (target ge 0) and (abs(code - target) gt 10)
   quit 1
 end
 
-* run mode from the CAL solution
+* Run mode from the CAL solution. A false starting point is redone as a start-up from zero
+* with CAL falling at 100 us and the supply step and ripple 98 us later.
+setplot const
+let shift = vector(2)
 tran 0.2u 380u
-meas tran vo1 avg v(out) from=35u to=40u
-meas tran vo2 avg v(out) from=55u to=60u
-meas tran vy1 avg v(xdut.ty) from=35u to=40u
-meas tran vx1 avg v(xdut.tx) from=35u to=40u
-meas tran vy2 avg v(xdut.ty) from=55u to=60u
-meas tran vx2 avg v(xdut.tx) from=55u to=60u
+let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+if bad gt 0
+  let shift[0] = 98e-6
+  alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+  let ripple_top = supply + 0.04
+  alter vdd pwl = [ 0 $&supply 138e-6 $&supply 138.2e-6 $&ripple_top 158e-6 $&ripple_top 158.2e-6 $&supply ]
+  alter vrip sin = [ 0 10e-3 10e3 178e-6 ]
+  tran 0.2u 478u uic
+  meas tran vsettled avg v(vref) from=133u to=138u
+  if (vsettled lt 0.5) + (vsettled gt 1.1) gt 0
+    echo "psr: no sane run-mode point after a start-up from zero"
+    quit 1
+  end
+end
+let from1 = 35e-6 + shift[0]
+let to1 = 40e-6 + shift[0]
+let from2 = 55e-6 + shift[0]
+let to2 = 60e-6 + shift[0]
+let from3 = 180e-6 + shift[0]
+let to3 = 380e-6 + shift[0]
+meas tran vo1 avg v(out) from=$&from1 to=$&to1
+meas tran vo2 avg v(out) from=$&from2 to=$&to2
+meas tran vy1 avg v(xdut.ty) from=$&from1 to=$&to1
+meas tran vx1 avg v(xdut.tx) from=$&from1 to=$&to1
+meas tran vy2 avg v(xdut.ty) from=$&from2 to=$&to2
+meas tran vx2 avg v(xdut.tx) from=$&from2 to=$&to2
 let gain_db = 20 * log10(abs((vo2 - vo1) / ((vy2 - vx2) - (vy1 - vx1))))
-meas tran vref_pp pp v(vref) from=180u to=380u
-meas tran vdd_pp pp v(vdd) from=180u to=380u
+meas tran vref_pp pp v(vref) from=$&from3 to=$&to3
+meas tran vdd_pp pp v(vdd) from=$&from3 to=$&to3
 let psr_db = 20 * log10(vdd_pp / vref_pp)
+let false_start = shift[0] gt 0
+echo "false_start = $&false_start"
 echo "gain_db = $&gain_db"
 echo "psr_db = $&psr_db"
 .endc

@@ -4,6 +4,7 @@
 * expect gain_db 80 0.5
 * expect cal_ibranch_ua 5 1
 * expect vos_in_mv 0 0
+* expect false_start 0 0
 .param vdd=1.62 side=0
 * from_bench Vpar Vside VCAL VT5 VT4 VT3 VT2 VT1 VT0 VDD VRIP
 * from_bench BIPROBE VIPROBE
