@@ -92,10 +92,18 @@ save v(vref) v(gh) i(vrunit) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vd
 tran 50n 25u
 let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
 if bad gt 0
-  echo "budget: false operating point in the base run"
+  alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+  tran 50n 123u uic
+  meas tran vbase avg v(vref) from=118u to=123u
+  alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+  let false_ops[0] = false_ops[0] + 1
+else
+  meas tran vbase avg v(vref) from=20u to=25u
+end
+if (vbase lt 0.5) + (vbase gt 1.1) gt 0
+  echo "budget: no sane run-mode point at the found code"
   quit 1
 end
-meas tran vbase avg v(vref) from=20u to=25u
 let base[0] = vbase
 meas tran iunit avg i(vrunit) from=20u to=25u
 let unit_ohm[0] = 0.05 / abs(iunit)
