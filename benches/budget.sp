@@ -32,6 +32,10 @@ RSYB xdut.ty 0 1e15
 RS1 xdut.xcore.y xdut.xcore.e2 1e15
 RS3 vref 0 1e15
 
+* one resistor unit with about a stage's voltage across it, for the unit's value at the corner
+VRUNIT runit 0 0.05
+XRUNIT runit 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
+
 .control
 set num_threads=1
 option reltol=1e-5 rshunt=1e12
@@ -66,24 +70,45 @@ foreach bit 5 4 3 2 1 0
 end
 echo "trim_code = $&code"
 
-* vectors kept in the const plot, so that they outlive each transient
+* Vectors kept in the const plot, so that they outlive each transient. Every segment is a
+* chain of stages of two L80 units in parallel: R2a 7 stages, R2b 13, R1 2 and R3 13.
 setplot const
-let unit = 14.13e3
+let unit_ohm = vector(2)
 let base = vector(2)
-let counts = vector(6)
-let counts[0] = 7
-let counts[1] = 13
-let counts[2] = 7
-let counts[3] = 13
-let counts[4] = 2
-let counts[5] = 13
+let stages = vector(6)
+let stages[0] = 7
+let stages[1] = 13
+let stages[2] = 7
+let stages[3] = 13
+let stages[4] = 2
+let stages[5] = 13
 let k = vector(2)
 
-* run mode at the found code, with the source and cascode headroom
-save v(vref) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* Run mode at the found code, with the source and cascode headroom. Each run below starts from
+* its own CAL operating point, and a false one is redone as a start-up from zero with CAL
+* falling at 100 us; a result that is still far from the base stops the bench.
+let false_ops = vector(2)
+save v(vref) v(gh) i(vrunit) @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xm3c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 50n 25u
-meas tran vbase avg v(vref) from=20u to=25u
+let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+if bad gt 0
+  alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+  tran 50n 123u uic
+  meas tran vbase avg v(vref) from=118u to=123u
+  alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+  let false_ops[0] = false_ops[0] + 1
+else
+  meas tran vbase avg v(vref) from=20u to=25u
+end
+if (vbase lt 0.5) + (vbase gt 1.1) gt 0
+  echo "budget: no sane run-mode point at the found code"
+  quit 1
+end
 let base[0] = vbase
+meas tran iunit avg i(vrunit) from=20u to=25u
+let unit_ohm[0] = 0.05 / abs(iunit)
+let value = unit_ohm[0] / 1000
+echo "unit_kohm = $&value"
 let last = length(time) - 1
 let value = @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vds][last] - @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][last]
 echo "source_margin_v = $&value"
@@ -92,38 +117,55 @@ echo "cascode_margin_v = $&value"
 
 * resistor segments, each lowered by 0.1 %: VREF change in mV for 1 %
 foreach shunt rsxa rsxb rsya rsyb rs1 rs3
-  let value = 999 * counts[k[0]] * unit
+  let value = 999 * stages[k[0]] * unit_ohm[0] / 2
   alter $shunt = $&value
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = -10 * 1000 * (vnew - base[0])
   echo "$shunt = $&value"
   alter $shunt = 1e15
   let k[0] = k[0] + 1
 end
 
-* each source branch's four units 1 mV higher in threshold: VREF change in mV for 1 mV
+* each source branch's eight units 1 mV higher in threshold: VREF change in mV for 1 mV
 foreach branch 1 2 3
-  if $branch = 1
-    set units = ( @m.xdut.xcore.xm1_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm1_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  if $branch = 2
-    set units = ( @m.xdut.xcore.xm2_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm2_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  if $branch = 3
-    set units = ( @m.xdut.xcore.xm3_1.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_2.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_3.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcore.xm3_4.msky130_fd_pr__pfet_01v8_lvt[delvto] )
-  end
-  foreach dev $units
-    let value = $dev + 1e-3
-    alter $dev = $&value
+  foreach unit 1 2 3 4 5 6 7 8
+    let value = @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] + 1e-3
+    alter @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&value
   end
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = 1000 * (vnew - base[0])
   echo "m$branch = $&value"
-  foreach dev $units
-    let value = $dev - 1e-3
-    alter $dev = $&value
+  foreach unit 1 2 3 4 5 6 7 8
+    let value = @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - 1e-3
+    alter @m.xdut.xcore.xm{$branch}_{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&value
   end
 end
 
@@ -132,7 +174,20 @@ foreach dev @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcor
   let value = $dev + 1e-3
   alter $dev = $&value
   tran 50n 25u
-  meas tran vnew avg v(vref) from=20u to=25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
   let value = 1000 * (vnew - base[0])
   echo "cascode = $&value"
   let value = $dev - 1e-3
@@ -140,18 +195,34 @@ foreach dev @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[delvto] @m.xdut.xcor
 end
 
 * emitter areas 1 % larger, Q1 alone and then the Q2 group: VREF change in mV for 1 %
-alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
-tran 50n 25u
-meas tran vnew avg v(vref) from=20u to=25u
-let value = 1000 * (vnew - base[0])
-echo "q1 = $&value"
-alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1
-foreach dev @q.xdut.xcore.xq2_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_4.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_6.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_7.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] @q.xdut.xcore.xq2_8.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area]
-  alter $dev = 1.01
+foreach group 1 2
+  if $group = 1
+    alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
+  else
+    alter @q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1
+    foreach unit 1 2 3 4 5 6 7 8
+      alter @q.xdut.xcore.xq2_{$unit}.qsky130_fd_pr__pnp_05v5_w3p40l3p40[area] = 1.01
+    end
+  end
+  tran 50n 25u
+  let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  if bad gt 0
+    alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
+    tran 50n 123u uic
+    meas tran vnew avg v(vref) from=118u to=123u
+    alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+    let false_ops[0] = false_ops[0] + 1
+  else
+    meas tran vnew avg v(vref) from=20u to=25u
+  end
+  if abs(vnew - base[0]) gt 0.05
+    echo "budget: VREF moved by more than 50 mV, a false operating point"
+    quit 1
+  end
+  let value = 1000 * (vnew - base[0])
+  echo "q$group = $&value"
 end
-tran 50n 25u
-meas tran vnew avg v(vref) from=20u to=25u
-let value = 1000 * (vnew - base[0])
-echo "q2 = $&value"
+let value = false_ops[0]
+echo "false_ops = $&value"
 .endc
 .end
