@@ -480,8 +480,8 @@ False operating points in the run-mode transients (open)
   point of each run-mode transient and redo a false one as a start-up from zero with CAL
   falling at 100 us (the supply sweep moved 98 us later); at tt the two failing cases
   then read 35.7 ppm/C and 0.129 mV with 0.269 % (sim ``drift`` and ``line``, a8d4117).
-  The psr and dip benches do not check their transients yet, and no whole CI ran after
-  this change.
+  The dip bench does not check its transients yet (psr does since the offset parts moved
+  to a real input offset), and no whole CI ran after this change.
 
 A failed calibration after a 5 us ramp
   The startup bench at tt with a 5 us supply ramp (not a CI ramp; old netlist of
@@ -493,46 +493,49 @@ A failed calibration after a 5 us ramp
 Mismatch budget
   Each group's share of VREF's sigma is its sensitivity times the kit's mismatch of that
   group. The sensitivities come from ``budget`` (``make mismatch-budget``, schematic core,
-  code 31): each resistor segment lowered by 0.1 %, each source branch's eight units and
-  each cascode 1 mV higher in threshold, and Q1 and the Q2 group 1 % larger in emitter
-  area. The kit's mismatch comes from ``mismatch_devices`` on 30 samples at tt: a pair of
-  resistor units differs by sigma 0.405 %, a pair of pnp units by 107 uV of VBE at 1 uA,
+  code 31): each resistor segment lowered by 0.1 %, all eight source units of a branch
+  and each cascode 1 mV higher in threshold, and Q1 and the Q2 group 1 % larger in
+  emitter area. Every changed run is checked for a false operating point and redone from
+  zero (at ss_cold the run with the larger Q2 group first read VREF at 1.57 V). The kit's
+  mismatch comes from ``make mismatch-devices`` on 30 samples at tt: a pair of L80
+  resistor units differs by sigma 0.287 %, a pair of pnp units by 107 uV of VBE at 1 uA,
   a pair of W5 L18 lvt source units by 843 uV of VGS at 0.5 uA and a pair of W8 L1 lvt
-  cascodes by 2.95 mV at 4 uA. A segment of n units then has sigma 0.286 %/sqrt(n), a
+  cascodes by 2.95 mV at 4 uA. A segment of n units then has sigma 0.203 %/sqrt(n), a
   branch of eight source units 0.211 mV, and Q1 76 uV against the Q2 group's 27 uV. The
-  residual offset after the trim search has sigma 0.132 mV (a uniform step of about
-  0.44 mV), and the offset gain from the amplifier input to VREF is 12.8 at tt and 13.5
-  at ss_cold (slope of VREF against the offset before calibration over the samples).
+  resistor counts are those of the core now: R2a 7 and R2b 13 stages of two units on
+  each side, R1 2 stages and R3 13 stages. The residual offset after the trim search has
+  sigma 0.115 mV on the 30 samples of the ``mismatch`` run, and the offset gain from the
+  amplifier input to VREF is 12.8 at tt and 13.5 at ss_cold.
 
-  ====================  ===============  ===========  ==============  =================
-  group                 sensitivity tt   sigma        share tt (mV)   sensitivity ss
-  ====================  ===============  ===========  ==============  =================
-  R2a, x (28 units)     18.2 mV/%        0.054 %      0.99            24.4 mV/%
-  R2b, x (52 units)     20.8 mV/%        0.040 %      0.82            27.8 mV/%
-  R2a, y (28 units)     16.6 mV/%        0.054 %      0.90            22.3 mV/%
-  R2b, y (52 units)     23.7 mV/%        0.040 %      0.94            31.7 mV/%
-  R1 (8 units)          3.7 mV/%         0.101 %      0.37            3.3 mV/%
-  R3 (13 units)         8.0 mV/%         0.079 %      0.64            9.2 mV/%
-  M1 (8 units)          1.15 mV/mV       0.211 mV     0.24            1.56 mV/mV
-  M2 (8 units)          3.23 mV/mV       0.211 mV     0.68            4.41 mV/mV
-  M3 (8 units)          2.07 mV/mV       0.211 mV     0.44            2.83 mV/mV
-  cascodes, each        0.024 mV/mV      2.09 mV      0.06 together
-  Q1                    7.6 mV/mV        0.076 mV     0.58
-  Q2 group              6.9 mV/mV        0.027 mV     0.19
-  trim quantisation     12.8             0.132 mV     1.69            13.5
-  ====================  ===============  ===========  ==============  =================
+  ====================  ===============  ===========  ==============  ===============  ==============
+  group                 sensitivity tt   sigma        share tt (mV)   sensitivity ss   share ss (mV)
+  ====================  ===============  ===========  ==============  ===============  ==============
+  R2a, x (14 units)     18.2 mV/%        0.054 %      0.99            21.2 mV/%        1.15
+  R2b, x (26 units)     20.8 mV/%        0.040 %      0.83            24.2 mV/%        0.96
+  R2a, y (14 units)     16.6 mV/%        0.054 %      0.90            19.4 mV/%        1.05
+  R2b, y (26 units)     23.7 mV/%        0.040 %      0.94            27.6 mV/%        1.10
+  R1 (4 units)          3.7 mV/%         0.101 %      0.37            2.9 mV/%         0.29
+  R3 (26 units)         8.0 mV/%         0.040 %      0.32            8.0 mV/%         0.32
+  M1 (8 units)          2.29 mV/mV       0.211 mV     0.48            3.10 mV/mV       0.65
+  M2 (8 units)          6.45 mV/mV       0.211 mV     1.36            8.83 mV/mV       1.86
+  M3 (8 units)          4.14 mV/mV       0.211 mV     0.87            5.66 mV/mV       1.19
+  cascodes, each        0.008 to 0.023   2.09 mV      0.06 together   0.013 to 0.037   0.09 together
+  Q1                    7.6 mV/mV        0.076 mV     0.57            7.6 mV/mV        0.57
+  Q2 group              6.9 mV/mV        0.027 mV     0.19            6.9 mV/mV        0.19
+  trim residual         12.8             0.115 mV     1.48            13.5             1.56
+  ====================  ===============  ===========  ==============  ===============  ==============
 
-  The groups add up to 2.8 mV at tt (2.2 mV without the quantisation), against 4.20 mV
-  measured on 21 samples at tt and 5.38 mV on 13 samples at ss_cold (``mismatch``, third
-  attempt, both runs stopped early); taking the quantisation out of each sample leaves
-  3.77 and 5.18 mV. So about 3 mV at tt comes from something that this list does not
-  perturb, and every sensitivity grows by about a third at ss_cold. The tap dividers
-  were the largest listed term before this attempt (4.8 mV of the 5.48 mV with R2 on
-  plain chains of 7 and 13 units), so R2 now has four times the area, and M2 against M1
-  was the next (1.3 mV with four source units a branch), so the branches now have eight.
-  The unaccounted part was not found in this session; the next step is to perturb the
-  groups outside the core (the amplifier's input pair against its trim, the switches)
-  one at a time in the same way.
+  The groups add up to 3.00 mV at tt (2.61 mV without the trim residual), against 3.40 mV
+  on the 30 samples of the ``sigma`` row at tt (CI run 6), so about 1.6 mV in
+  quadrature, a fifth of the variance, is not explained by the list. A sigma from 30
+  samples is only good to about +-0.45 mV, so that gap is within the uncertainty of the
+  sample. At ss_cold the groups add up to 3.59 mV, with the sigmas taken at tt; no 30-sample
+  run at ss_cold has been made on this netlist. The first version of this budget shifted
+  four of the eight source units of a branch, so it counted M1 to M3 at half their weight
+  and left about 3 mV unexplained. Shifting the three branches together moves VREF by
+  -0.02 mV/mV, and the six resistor segments together by 0.05 mV/%, as a ratio-based
+  core should. The ss_cold sensitivities use the unit's value read at that corner (32.46
+  against 28.23 kOhm at tt).
 
 The resistor's temperature coefficient
   ngspice drops tc1 and tc2 from the res_xhigh_po body, so every current in the
