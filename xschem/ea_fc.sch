@@ -12,7 +12,7 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=FP}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=FN}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=IBP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR1 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR1 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -21,9 +21,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {IBP diode, 2 units of 0.5 uA
-W=2 L=4 in strong inversion
-for mirror accuracy} -20 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MR2 L=4 W=2 nf=1 mult=1
+W=4 L=8 in strong inversion
+for mirror accuracy; L=8 halves the
+tail's rise with VDD against L=4} -20 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MR2 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +32,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MT1 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MT1 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -41,7 +42,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {tail, 8 units for 4 uA
 (MT1 to MT8)} 580 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MT2 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MT2 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -49,7 +50,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT3 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT3 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MT4 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MT4 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -65,7 +66,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MT5 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MT5 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,7 +74,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MT6 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MT6 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MT7 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MT7 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -89,7 +90,7 @@ C {lab_pin.sym} 2420 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 0 0 0 {name=l34 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 2420 30 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2420 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MT8 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MT8 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -97,7 +98,7 @@ C {lab_pin.sym} 2720 -30 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 0 0 0 {name=l38 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 2720 30 0 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2720 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MB1 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MB1 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -107,7 +108,7 @@ C {lab_pin.sym} 3020 30 0 0 {name=l43 sig_type=std_logic lab=BIASN}
 C {lab_pin.sym} 3020 0 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {1 unit, 0.5 uA
 for the sink gate} 2980 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=MB2 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=MB2 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

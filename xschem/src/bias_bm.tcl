@@ -6,11 +6,23 @@ for {set u 1} {$u <= 2} {incr u} {
     mos pfet_01v8_lvt MA_$u 20 2 A A VDD VDD "input device unit: lvt W20 L2 at 0.5 uA, as in the amplifier; W20 halves the inversion level, so the DAC step moves less with temperature"
 }
 for {set u 1} {$u <= 16} {incr u} {
-    mos pfet_01v8_lvt MB_$u 20 2 B A SB SB "unit $u of sixteen, K = 8; body on its source"
+    mos pfet_01v8_lvt MB_$u 20 2 PB A SB SB "unit $u of sixteen, K = 8; body on its source"
 }
 chain RB_ 4 VDD SB "RB: 4 units, 112 kOhm for about 1 uA"
-mos nfet_01v8 MNA 2 4 A B VSS VSS "W2 L4 mirror"
-mos nfet_01v8 MNB 2 4 B B VSS VSS "W2 L4 diode"
+mos nfet_01v8 MNA 2 4 NA B VSS VSS "W2 L4 mirror"
+mos nfet_01v8 MNB 2 4 NB B VSS VSS "W2 L4 diode"
+
+# Cascodes hold the drains of MB, MNA, MNB and MNI still when the supply moves. Without
+# them the current and the amplifier's gm rose 5 to 8 % from 1.62 to 1.98 V while IREF
+# held, and the trim referred to the input fell by as much. The NMOS cascodes are lvt
+# devices on the mirrors' own gate B.
+mos pfet_01v8_lvt MBC 40 1 B PCB PB PB "lvt W40 L1 cascode of MB; body on its source"
+mos nfet_01v8_lvt MNAC 4 2 A B NA VSS "lvt W4 L2 on B: MNA's drain sits 0.14 to 0.19 V up"
+mos nfet_01v8_lvt MNBC 4 2 B B NB VSS "as MNAC"
+mos nfet_01v8 MNP 2 4 NP B VSS VSS "W2 L4: copy for the PMOS cascode bias"
+mos nfet_01v8_lvt MNPC 4 2 PCB B NP VSS "as MNAC"
+mos pfet_01v8 MPCB 16 4 PCB PCB VDD VDD "W16 L4 regular-VT diode: MBC keeps 0.17 V or more at 1.62 V"
+mos nfet_01v8 MSIC 1 2 PCB START VSS VSS "W1 L2: PCB carries nothing until B rises, so START pulls it down"
 
 # start-up
 mos pfet_01v8 MSW 0.5 16 START VSS VDD VDD "weak always-on pull-up, about 0.4 uA; W0.42 L20 has a bad ss bin when hot"
@@ -18,7 +30,8 @@ mos nfet_01v8 MSS 4 4 START B VSS VSS "W4 L4: twice MNB, holds START low once ru
 mos nfet_01v8 MSI 1 1 A START VSS VSS "W1 L1 injector into the PMOS gates"
 
 # amplifier bias out
-mos nfet_01v8 MNI 2 4 IBP B VSS VSS "W2 L4: 1 uA into the amplifier's diode"
+mos nfet_01v8 MNI 2 4 NI B VSS VSS "W2 L4: 1 uA into the amplifier's diode"
+mos nfet_01v8_lvt MNIC 4 2 IBP B NI VSS "as MNAC"
 
 # replica core: the core's sources, cascodes, pnps and resistors, balanced by its own
 # amplifier, so GH is the gate that gives the core its run current at any corner and supply

@@ -1,9 +1,9 @@
 # trim_dac: unit currents steered between the folding nodes, top three bits as segments
 port VDD VSS FP FN IREF B5 B4 B3 B2 B1 B0
 
-# reference diode, 30 units
-for {set u 1} {$u <= 30} {incr u} {
-    mos nfet_01v8 MD_$u 4 16 IREF IREF VSS VSS "diode unit $u of 30: sets the unit at IREF/30, about 7.7 nA"
+# reference diode, 31 units
+for {set u 1} {$u <= 31} {incr u} {
+    mos nfet_01v8 MD_$u 4 16 IREF IREF VSS VSS "diode unit $u of 31: sets the unit at IREF/31, about 7.8 nA"
 }
 
 # B2 to B0: 2^i unit sinks, then a steering pair
@@ -13,8 +13,8 @@ for {set bit 0} {$bit <= 2} {incr bit} {
     }
     mos nfet_01v8 MSN$bit 1 0.5 FN B$bit D$bit VSS "W1 L0.5 steer to FN when set: sinking from FN lowers OUT"
     mos nfet_01v8 MSP$bit 1 0.5 FP BN$bit D$bit VSS "W1 L0.5 steer to FP"
-    mos pfet_01v8 MIP$bit 0.42 0.15 BN$bit B$bit VDD VDD "minimum inverter"
-    mos nfet_01v8 MIN$bit 0.42 0.15 BN$bit B$bit VSS VSS "minimum inverter"
+    mos pfet_01v8 MIP$bit 0.42 0.35 BN$bit B$bit VDD VDD "inverter, L0.35 for low leakage hot"
+    mos nfet_01v8 MIN$bit 0.42 0.15 BN$bit B$bit VSS VSS "inverter"
 }
 
 # B5 to B3 as seven equal segments of 8 units, so that a carry into the top bits swaps
