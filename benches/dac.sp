@@ -1,4 +1,4 @@
-* dac: input-referred trim step and range over every code, and the range at both supply ends, loop closed
+* dac: input-referred trim step and range over every code, or the range at both supply ends, loop closed
 .include $ROOT/spice/ref_analog.spice
 
 VDD vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -26,9 +26,9 @@ XLREF 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps
 CLREF vref 0 200f
 
 Vpar supply_level 0 {vdd}
-* sweep=0 leaves out the code sweep and prints only the range at both supply ends
-.param sweep=1
-Vsweep sweep_level 0 {sweep}
+* supply_ends=1 runs codes 0 and 63 at 1.62 and 1.98 V in place of the code sweep
+.param supply_ends=0
+Vends ends_level 0 {supply_ends}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
 * core's and its replica's nodes are started near their values.
@@ -43,8 +43,8 @@ let supply = @vpar[dc]
 * codes 0 to 63 in turn, 6 us each from 60 us; CAL falls at 2 us, and at ff_hot the loop
 * needs about 30 us to leave the rail at code 0
 setplot const
-let sweep = @vsweep[dc]
-if sweep gt 0.5
+let ends_only = @vends[dc]
+if ends_only lt 0.5
   let correction = vector(64)
   tran 50n 446u
   let word = 0
@@ -68,39 +68,39 @@ if sweep gt 0.5
   echo "lsb_mv = $&lsb_mv"
   echo "lsb_min_mv = $&lsb_min_mv"
   echo "range_mv = $&range_mv"
-end
-
+else
 * range at both supply ends: code 0 at the corner's supply until 40 us (CAL falls at 2 us),
 * then code 0 at 1.62 V and at 1.98 V, and code 63 at 1.98 V and at 1.62 V, 20 us each.
 * The run starts at the corner's supply because at ff_hot, -40 C an operating point
 * found at 1.62 V leaves GH about 80 mV high for more than 50 us.
-alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
-alter vdd pwl = [ 0 $&supply 40e-6 $&supply 40.2e-6 1.62 60e-6 1.62 60.2e-6 1.98 100e-6 1.98 100.2e-6 1.62 120e-6 1.62 ]
-foreach bit 5 4 3 2 1 0
-  alter vc$bit pulse = [ 0 1 80e-6 10e-9 10e-9 1 2 ]
-end
-tran 50n 120u
-let ends = vector(4)
-let i = 0
-foreach tend 59.8u 79.8u 99.8u 119.8u
-  let stop = $tend
-  let window = stop - 4.8u
-  meas tran vy avg v(xdut.ty) from=$&window to=$&stop
-  meas tran vx avg v(xdut.tx) from=$&window to=$&stop
-  let ends[i] = vy - vx
-  let i = i + 1
-end
-let range_1v62_mv = 1000 * abs(ends[3] - ends[0])
-let range_1v98_mv = 1000 * abs(ends[2] - ends[1])
-echo "range_1v62_mv = $&range_1v62_mv"
-echo "range_1v98_mv = $&range_1v98_mv"
+  alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
+  alter vdd pwl = [ 0 $&supply 40e-6 $&supply 40.2e-6 1.62 60e-6 1.62 60.2e-6 1.98 100e-6 1.98 100.2e-6 1.62 120e-6 1.62 ]
+  foreach bit 5 4 3 2 1 0
+    alter vc$bit pulse = [ 0 1 80e-6 10e-9 10e-9 1 2 ]
+  end
+  tran 50n 120u
+  let ends = vector(4)
+  let i = 0
+  foreach tend 59.8u 79.8u 99.8u 119.8u
+    let stop = $tend
+    let window = stop - 4.8u
+    meas tran vy avg v(xdut.ty) from=$&window to=$&stop
+    meas tran vx avg v(xdut.tx) from=$&window to=$&stop
+    let ends[i] = vy - vx
+    let i = i + 1
+  end
+  let range_1v62_mv = 1000 * abs(ends[3] - ends[0])
+  let range_1v98_mv = 1000 * abs(ends[2] - ends[1])
+  echo "range_1v62_mv = $&range_1v62_mv"
+  echo "range_1v98_mv = $&range_1v98_mv"
 * a loop that did not settle at either end has no range to compare
-let flat = (range_1v62_mv lt 1) + (range_1v98_mv lt 1)
-if flat gt 0
-  echo "dac: no trim range at one end of the supply"
-  quit 1
+  let flat = (range_1v62_mv lt 1) + (range_1v98_mv lt 1)
+  if flat gt 0
+    echo "dac: no trim range at one end of the supply"
+    quit 1
+  end
+  let range_supply_pct = 100 * abs(range_1v98_mv - range_1v62_mv) / range_1v62_mv
+  echo "range_supply_pct = $&range_supply_pct"
 end
-let range_supply_pct = 100 * abs(range_1v98_mv - range_1v62_mv) / range_1v62_mv
-echo "range_supply_pct = $&range_supply_pct"
 .endc
 .end

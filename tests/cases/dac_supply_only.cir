@@ -1,10 +1,10 @@
-* The supply ends alone (sweep=0), with a trim weight that falls 5 % from 1.62 to 1.98 V
+* Supply ends of a trim weight that falls 5 % from 1.62 to 1.98 V
 * expect range_1v62_mv 25.2 0.2
 * expect range_1v98_mv 23.94 0.2
 * expect range_supply_pct 5 0.5
 .param vdd=1.8
-.param sweep=0
-* from_bench VDD Vpar Vsweep VCAL VC5 VC4 VC3 VC2 VC1 VC0 BT5 BT4 BT3 BT2 BT1 BT0
+.param supply_ends=1
+* from_bench VDD Vpar Vends VCAL VC5 VC4 VC3 VC2 VC1 VC0 BT5 BT4 BT3 BT2 BT1 BT0
 .subckt fake_dac supply t5 t4 t3 t2 t1 t0
 Bty ty 0 V = 0.45 - 0.4m * (1 - 0.05 * (v(supply) - 1.62) / 0.36) * ((v(t5) > 0.8) * 32
 + + (v(t4) > 0.8) * 16 + (v(t3) > 0.8) * 8 + (v(t2) > 0.8) * 4 + (v(t1) > 0.8) * 2 + (v(t0) > 0.8))
