@@ -4,7 +4,7 @@
 * reference
 Xbias VDD VSS IBP IREF GH GHC bias_bm
 Xcore VDD VSS G PC TX TY VREF bgr_core
-Xstart VDD VSS G GH core_startup
+Xstart VDD VSS G TX VREF IBP core_startup
 
 * error amplifier and its trim
 Xamp VDD VSS INP INN OUT FP FN IBP ea_fc

@@ -51,19 +51,25 @@ mos nfet_01v8 MHQN 2 4 hq hq VSS VSS "W2 L4 diode"
 
 # replica amplifier: NMOS pair on hx and hy, loads on VDD so that both drains follow the
 # supply as GH does and the balance does not move with it
-mos nfet_01v8 MHT 2 4 htail hq VSS VSS "W2 L4 mirror: 0.25 uA tail"
+mos nfet_01v8 MHT 16 4 htail hq VSS VSS "W16 L4 mirror: 2 uA tail, so the held gate settles within 1 % about 6 us after a 1 us ramp"
 mos nfet_01v8_lvt MHA 8 2 hda hy htail VSS "lvt W8 L2: low VGS, the inputs sit at 0.5 V when hot"
 mos nfet_01v8_lvt MHB 8 2 GH hx htail VSS "lvt W8 L2, matches MHA"
-mos pfet_01v8_lvt MHLA 2 8 hda hda VDD VDD "lvt W2 L8 load diode"
-mos pfet_01v8_lvt MHLB 2 8 GH hda VDD VDD "lvt W2 L8 load"
+mos pfet_01v8_lvt MHLA 16 8 hda hda VDD VDD "lvt W16 L8 load diode"
+mos pfet_01v8_lvt MHLB 16 8 GH hda VDD VDD "lvt W16 L8 load"
 
-# replica start-up: pulls GH down while a source unit copy carries less than an eighth
-# of MHQ's current, about 6 % of its own
-mos pfet_01v8_lvt MHS 5 18 hsense GH VDD VDD "core source unit"
-mos nfet_01v8 MHR 1 16 hsense hq VSS VSS "W1 L16: an eighth of MHQN, which runs PTAT"
-mos pfet_01v8 MHIP 0.42 2 hstart hsense VDD VDD "W0.42 L2 inverter"
-mos nfet_01v8 MHIN 0.42 2 hstart hsense VSS VSS "W0.42 L2 inverter"
-mos nfet_01v8 MHPD 1 2 GH hstart VSS VSS "W1 L2 pull-down, L2 for low leakage hot"
+# replica start-up: pulls GH down until the replica's Q1 runs above a unit pnp biased from
+# the beta multiplier. With its pnps off the replica is two plain resistors and its
+# amplifier sees no error at any current, so the sense must be the pnp's own conduction.
+mos pfet_01v8_lvt MHRB 5 2 hr A VDD VDD "lvt W5 L2: a quarter of an MA unit, about 0.12 uA, well under Q1's run current of 1.5 to 2.5 uA"
+pnp QHR VSS VSS hr "reference unit, as QH1"
+mos pfet_01v8_lvt MHST 8 2 hst A VDD VDD "lvt W8 L2 tail, about 0.2 uA"
+mos pfet_01v8_lvt MHSA 8 1 VSS hx hst hst "lvt W8 L1 pair, body on the tail for headroom at ss_cold"
+mos pfet_01v8_lvt MHSB 8 1 hsb hr hst hst "lvt W8 L1 pair"
+mos nfet_01v8 MHSN 2 4 hsb hsb VSS VSS "W2 L4 diode"
+mos nfet_01v8 MHSM 2 4 hsk hsb VSS VSS "W2 L4 mirror"
+mos pfet_01v8_lvt MHSH 1 2 hsk A VDD VDD "lvt W1 L2, an eighth of the tail by size: at ss_cold the tail keeps only 0.28 V, so a half or a quarter left hsk near its threshold in run"
+mos nfet_01v8 MHPD 1 2 hpd hsk VSS VSS "W1 L2 switch, L2 for low leakage hot"
+mos nfet_01v8 MHPI 16 4 GH hq hpd VSS "W16 L4 from hq: the pull-down is held near 4 uA, so GH passes the release point by tens of mV only"
 
 # copy of GH for the amplifier preset, so that the amplifier's unbalance during HOLD
 # never reaches the core's gate
@@ -78,6 +84,22 @@ mos pfet_01v8_lvt MGHC_2 5 18 GHC GHC gh1 VDD "lower half of the stack"
 mos pfet_01v8_lvt MRG_1 4.56 18 RG GH VDD VDD "W4.56, two L18 in series: about 0.47 of the core unit current, 0.25 uA at tt, so the DAC step sits in the middle of its window"
 mos pfet_01v8_lvt MRG_2 4.56 18 RC GH RG VDD "lower half of the L36 stack, the kit has no lvt above L20"
 mos pfet_01v8_lvt MRC 8 1 IREF HPC RC VDD "cascode from the replica's bias"
+
+# DAC reference pre-charge: the DAC's reference line carries about 40 pF of unit gates, which
+# IREF alone charges in about 100 us. A follower from VDD lifts the line while eight copies
+# of a DAC unit draw less than 0.9 of their share of IREF. Its gate pk is clamped by a
+# follower-like diode over two small diodes of a DAC unit's W/L, so the follower's drive
+# falls off as the line nears the clamp and the line does not overshoot while pk turns.
+for {set u 1} {$u <= 8} {incr u} {
+    mos nfet_01v8 MPC_$u 4 16 pk IREF VSS VSS "DAC unit copy $u of eight: 8/30 of IREF once the line is up"
+}
+mos pfet_01v8_lvt MPT_1 1 18 pt1 GH VDD VDD "W1, two L18 in series: about 0.24 of IREF with its drain at pk, 0.9 of the copies' share"
+mos pfet_01v8_lvt MPT_2 1 18 pk GH pt1 VDD "lower half of the stack"
+mos nfet_01v8 MPK 2 1 pk pk pkm VSS "W2 L1 diode, as MPF"
+for {set u 1} {$u <= 2} {incr u} {
+    mos nfet_01v8 MPD_$u 1 4 pkm pkm VSS VSS "W1 L4 diode $u of two: a DAC unit's W/L on a sixteenth of its gate, so pk rises within about 1 us"
+}
+mos nfet_01v8 MPF 2 1 VDD pk IREF VSS "W2 L1 follower: several uA into the dark line, off once pk falls"
 
 wire CW1 GH 20f
 wire CW2 IREF 10f

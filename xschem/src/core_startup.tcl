@@ -1,15 +1,19 @@
-# core_startup: holds G down until the pnps carry current
-port VDD VSS G GH
+# core_startup: holds G down until the core's Q1 carries current
+port VDD VSS G TX VREF IBP
 
-# current compare, core copy against 0.8 of the held-gate copy
-mos pfet_01v8_lvt MS 1.25 18 sense G VDD VDD "lvt W1.25 L18: 1/16 of a core branch"
-mos pfet_01v8_lvt MR 0.94 18 ref GH VDD VDD "lvt W0.94 L18: 0.75 of MS at the same gate, sets the release point above VEB/R2 cold"
-mos nfet_01v8 MNR 1 4 ref ref VSS VSS "W1 L4 diode"
-mos nfet_01v8 MNS 1 4 sense ref VSS VSS "W1 L4 mirror of MNR"
+# VREF - TX is R3 times Q1's current (R3 equals the lower part of R2), zero with the pnps
+# off at any branch current; the VREF side is eight times wider, so the compare trips at
+# nVT ln 8, about a fifth of Q1's run current at either temperature end
+mos pfet_01v8 MT 2 4 tail IBP VDD VDD "W2 L4 from the amplifier's bias: about 0.5 uA, so sense turns within about 0.1 us"
+mos pfet_01v8_lvt MA 1 2 sa TX tail tail "lvt W1 L2 on TX"
+for {set u 1} {$u <= 8} {incr u} {
+    mos pfet_01v8_lvt MB_$u 1 2 VSS VREF tail tail "lvt W1 L2 on VREF, unit $u of eight"
+}
+mos nfet_01v8 MNA 1 4 sa sa VSS VSS "W1 L4 diode"
+mos nfet_01v8 MNK 1 4 sense sa VSS VSS "W1 L4 mirror"
+mos pfet_01v8 MH 1 4 sense IBP VDD VDD "W1 L4: half the tail, so sense is high while Q1 is starved"
 
 # pull-down on G
-mos pfet_01v8 MIP 0.42 2 start sense VDD VDD "W0.42 L2 inverter, sense is at a rail in steady state"
-mos nfet_01v8 MIN 0.42 2 start sense VSS VSS "W0.42 L2 inverter"
-mos nfet_01v8 MPD 1 2 G start VSS VSS "W1 L2: sinks tens of uA from G when starved, L2 for sub-nA leakage hot"
+mos nfet_01v8 MPD 0.42 8 G sense VSS VSS "W0.42 L8: about 6 uA from G when starved, above what the amplifier sources, and a slow enough pull on the held gate"
 
 wire CW1 sense 5f
