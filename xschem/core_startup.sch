@@ -11,7 +11,7 @@ C {iopin.sym} -600 80 0 0 {name=p_G lab=G}
 C {iopin.sym} -600 120 0 0 {name=p_TX lab=TX}
 C {iopin.sym} -600 160 0 0 {name=p_VREF lab=VREF}
 C {iopin.sym} -600 200 0 0 {name=p_IBP lab=IBP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -19,8 +19,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {W2 L4 from the amplifier's bias: about 0.5 uA, so sense turns within about 0.1 us} 30 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MA L=2 W=1 nf=1 mult=1
+T {W1 L4 from the amplifier's bias: about 0.25 uA} 30 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MA L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -28,8 +28,8 @@ C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on TX} 350 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MB_1 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on TX, near weak inversion so that the W ratio sets the trip point} 350 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MB_1 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -37,8 +37,8 @@ C {lab_pin.sym} 660 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 660 -30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 1 of eight} 670 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MB_2 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 1 of eight} 670 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MB_2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -46,8 +46,8 @@ C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 2 of eight} 990 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MB_3 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 2 of eight} 990 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MB_3 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -55,8 +55,8 @@ C {lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 3 of eight} 1310 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MB_4 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 3 of eight} 1310 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MB_4 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -64,8 +64,8 @@ C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 4 of eight} 1630 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MB_5 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 4 of eight} 1630 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MB_5 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 1940 30 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1940 -30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 5 of eight} 1950 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=MB_6 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 5 of eight} 1950 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=MB_6 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -82,8 +82,8 @@ C {lab_pin.sym} 2260 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2260 -30 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 6 of eight} 2270 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MB_7 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 6 of eight} 2270 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MB_7 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -91,8 +91,8 @@ C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 7 of eight} 30 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 260 0 0 {name=MB_8 L=2 W=1 nf=1 mult=1
+T {lvt W4 L1 on VREF, unit 7 of eight} 30 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 260 0 0 {name=MB_8 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 340 290 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 260 0 0 {name=l38 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 340 230 0 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 260 0 0 {name=l40 sig_type=std_logic lab=tail}
-T {lvt W1 L2 on VREF, unit 8 of eight} 350 300 0 0 0.16 0.16 {}
+T {lvt W4 L1 on VREF, unit 8 of eight} 350 300 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MNA L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 980 290 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {W1 L4 mirror} 990 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=MH L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=MH L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1300 290 0 0 {name=l49 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1300 230 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 260 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {W1 L4: half the tail, so sense is high while Q1 is starved} 1310 300 0 0 0.16 0.16 {}
+T {W1 L8: half the tail, so sense is high while Q1 is starved} 1310 300 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,14 +4,14 @@ port VDD VSS G TX VREF IBP
 # VREF - TX is R3 times Q1's current (R3 equals the lower part of R2), zero with the pnps
 # off at any branch current; the VREF side is eight times wider, so the compare trips at
 # nVT ln 8, about a fifth of Q1's run current at either temperature end
-mos pfet_01v8 MT 2 4 tail IBP VDD VDD "W2 L4 from the amplifier's bias: about 0.5 uA, so sense turns within about 0.1 us"
-mos pfet_01v8_lvt MA 1 2 sa TX tail tail "lvt W1 L2 on TX"
+mos pfet_01v8 MT 1 4 tail IBP VDD VDD "W1 L4 from the amplifier's bias: about 0.25 uA"
+mos pfet_01v8_lvt MA 4 1 sa TX tail tail "lvt W4 L1 on TX, near weak inversion so that the W ratio sets the trip point"
 for {set u 1} {$u <= 8} {incr u} {
-    mos pfet_01v8_lvt MB_$u 1 2 VSS VREF tail tail "lvt W1 L2 on VREF, unit $u of eight"
+    mos pfet_01v8_lvt MB_$u 4 1 VSS VREF tail tail "lvt W4 L1 on VREF, unit $u of eight"
 }
 mos nfet_01v8 MNA 1 4 sa sa VSS VSS "W1 L4 diode"
 mos nfet_01v8 MNK 1 4 sense sa VSS VSS "W1 L4 mirror"
-mos pfet_01v8 MH 1 4 sense IBP VDD VDD "W1 L4: half the tail, so sense is high while Q1 is starved"
+mos pfet_01v8 MH 1 8 sense IBP VDD VDD "W1 L8: half the tail, so sense is high while Q1 is starved"
 
 # pull-down on G
 mos nfet_01v8 MPD 0.42 8 G sense VSS VSS "W0.42 L8: about 6 uA from G when starved, above what the amplifier sources, and a slow enough pull on the held gate"
