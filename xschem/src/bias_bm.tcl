@@ -69,7 +69,15 @@ mos nfet_01v8 MHSN 2 4 hsb hsb VSS VSS "W2 L4 diode"
 mos nfet_01v8 MHSM 2 4 hsk hsb VSS VSS "W2 L4 mirror"
 mos pfet_01v8_lvt MHSH 1 2 hsk A VDD VDD "lvt W1 L2, an eighth of the tail by size: at ss_cold the tail keeps only 0.28 V, so a half or a quarter left hsk near its threshold in run"
 mos nfet_01v8 MHPD 1 2 hpd hsk VSS VSS "W1 L2 switch, L2 for low leakage hot"
-mos nfet_01v8 MHPI 16 4 GH hq hpd VSS "W16 L4 from hq: the pull-down is held near 4 uA, so GH passes the release point by tens of mV only"
+mos nfet_01v8 MHPE 1 2 hpe hlow hpd VSS "W1 L2 switch, open once the replica carries more than its run current"
+mos nfet_01v8 MHPI 16 4 GH hq hpe VSS "W16 L4 from hq: the pull-down is held near 4 uA, so GH passes the release point by tens of mV only"
+
+# A replica at full current with hx far below hr is a false operating point of the resistor
+# body, not a dark replica; the second switch keeps the start-up from holding GH there.
+mos pfet_01v8_lvt MHC 1.25 18 hcn GH VDD VDD "a quarter of a source unit"
+mos nfet_01v8 MHCN 1 4 hcn hcn VSS VSS "W1 L4 diode"
+mos nfet_01v8 MHCM 1 4 hlow hcn VSS VSS "W1 L4 mirror"
+mos pfet_01v8_lvt MHCR 10 2 hlow A VDD VDD "lvt W10 L2: about 0.25 uA, so hlow is high below 1.6 to 2.6 times the run current of a quarter unit"
 
 # copy of GH for the amplifier preset, so that the amplifier's unbalance during HOLD
 # never reaches the core's gate
