@@ -24,7 +24,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MA L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=TX}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=tail}
@@ -33,7 +33,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MB_1 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=l9 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 660 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 660 -30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=tail}
@@ -42,7 +42,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MB_2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=tail}
@@ -51,7 +51,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MB_3 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=tail}
@@ -60,7 +60,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MB_4 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=tail}
@@ -69,7 +69,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MB_5 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1940 30 0 0 {name=l25 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1940 30 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1940 -30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=tail}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=MB_6 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2260 30 0 0 {name=l29 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2260 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2260 -30 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=tail}
@@ -87,7 +87,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MB_7 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=tail}
@@ -96,17 +96,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 260 0 0 {name=MB_8 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 290 0 0 {name=l37 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 340 290 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 260 0 0 {name=l38 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 340 230 0 0 {name=l39 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 260 0 0 {name=l40 sig_type=std_logic lab=tail}
 T {lvt W4 L1 on VREF, unit 8 of eight} 350 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MNB L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MNA L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 230 0 0 {name=l41 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 660 230 0 0 {name=l41 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 620 260 0 0 {name=l42 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {W1 L4 diode} 670 300 0 0 0.16 0.16 {}
@@ -115,7 +115,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 940 260 0 0 {name=l46 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 980 290 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {W1 L4 mirror} 990 300 0 0 0.16 0.16 {}
@@ -127,35 +127,62 @@ C {lab_pin.sym} 1300 290 0 0 {name=l49 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1300 230 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 260 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {W1 L8: half the tail, so sense is low while the VREF side takes most of it} 1310 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=MIP L=2 W=0.42 nf=1 mult=1
+T {W1 L8: half the tail, so sense is high while Q1 is starved} 1310 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 0 {name=l53 sig_type=std_logic lab=gpd}
+C {lab_pin.sym} 1580 260 0 0 {name=l54 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 260 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {W0.42 L8: about 6 uA from G when starved, above what the amplifier sources, and a slow enough pull on the held gate} 1630 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=MPE L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 230 0 0 {name=l57 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1900 260 0 0 {name=l58 sig_type=std_logic lab=clow}
+C {lab_pin.sym} 1940 290 0 0 {name=l59 sig_type=std_logic lab=gpd}
+C {lab_pin.sym} 1940 260 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {W1 L2 switch, open once the core carries more than its run current} 1950 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 260 0 0 {name=MC L=18 W=1.25 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 290 0 0 {name=l61 sig_type=std_logic lab=ccn}
+C {lab_pin.sym} 2220 260 0 0 {name=l62 sig_type=std_logic lab=G}
+C {lab_pin.sym} 2260 230 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2260 260 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {a quarter of a core source unit} 2270 300 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MCN L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l65 sig_type=std_logic lab=ccn}
+C {lab_pin.sym} -20 520 0 0 {name=l66 sig_type=std_logic lab=ccn}
+C {lab_pin.sym} 20 550 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 520 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {W1 L4 diode} 30 560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 520 0 0 {name=MCM L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 490 0 0 {name=l69 sig_type=std_logic lab=clow}
+C {lab_pin.sym} 300 520 0 0 {name=l70 sig_type=std_logic lab=ccn}
+C {lab_pin.sym} 340 550 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 520 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {W1 L4 mirror} 350 560 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 520 0 0 {name=MCR L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 290 0 0 {name=l53 sig_type=std_logic lab=start}
-C {lab_pin.sym} 1580 260 0 0 {name=l54 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1620 230 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 260 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {W0.42 L2 inverter} 1630 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 260 0 0 {name=MIN L=2 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 230 0 0 {name=l57 sig_type=std_logic lab=start}
-C {lab_pin.sym} 1900 260 0 0 {name=l58 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1940 290 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1940 260 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {W0.42 L2 inverter} 1950 300 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 260 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 0 {name=l61 sig_type=std_logic lab=G}
-C {lab_pin.sym} 2220 260 0 0 {name=l62 sig_type=std_logic lab=start}
-C {lab_pin.sym} 2260 290 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2260 260 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {W0.42 L8: about 6 uA from G when starved, above what the amplifier sources, and a slow enough pull on the held gate} 2270 300 0 0 0.16 0.16 {}
-C {devices/capa.sym} 0 520 0 0 {name=CW1 m=1 value=5f footprint=1206 device=wire}
-C {lab_pin.sym} 0 490 0 0 {name=l65 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 0 550 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire estimate} 30 560 0 0 0.16 0.16 {}
+C {lab_pin.sym} 660 550 0 0 {name=l73 sig_type=std_logic lab=clow}
+C {lab_pin.sym} 620 520 0 0 {name=l74 sig_type=std_logic lab=IBP}
+C {lab_pin.sym} 660 490 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 520 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {W1 L4 from the amplifier's bias: about 0.25 uA, so clow is high below 1.5 to 2.5 times the run current of a quarter unit} 670 560 0 0 0.16 0.16 {}
+C {devices/capa.sym} 960 520 0 0 {name=CW1 m=1 value=5f footprint=1206 device=wire}
+C {lab_pin.sym} 960 490 0 0 {name=l77 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 960 550 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {wire estimate} 990 560 0 0 0.16 0.16 {}
