@@ -76,8 +76,11 @@ if running eq 0
   quit 1
 end
 
+* A slow ramp passes through DC states, so the step may grow with it: 50 ns up to the 50 us
+* ramp, a two-thousandth of the ramp beyond (5 us for 10 ms, where 50 ns cost 1223 CPU-s).
+let tstep = max(50n, tramp / 2000)
 save i(vibp) i(vpgh) i(vpdac) v(xb.hx)
-tran 50n $&tend uic
+tran $&tstep $&tend uic
 
 * beta-multiplier current 20 us after the ramp against its value at the end; a bias that
 * never started counts as 100 % off, however still it sits

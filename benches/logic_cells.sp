@@ -52,13 +52,13 @@ set num_threads=1
 let supply = @vlevel[dc]
 let half = supply / 2
 save v(cal) v(done) v(cmp_clk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vpwr)
-tran 20n 65u
+tran 20n 71u
 
 meas tran t_cal_fall when v(cal)=$&half fall=1
 meas tran t_done when v(done)=$&half rise=1
 meas tran t_cmp_clk_first when v(cmp_clk)=$&half rise=1
 meas tran t_cmp_clk_sixth when v(cmp_clk)=$&half rise=6
-meas tran supply_current avg i(vpwr) from=60u to=65u
+meas tran supply_current avg i(vpwr) from=66u to=71u
 
 let last = length(time) - 1
 let code = (v(trim5)[last] gt half) * 32 + (v(trim4)[last] gt half) * 16 + (v(trim3)[last] gt half) * 8
@@ -69,16 +69,16 @@ let t_cmp_clk_first_us = t_cmp_clk_first * 1e6
 let t_cmp_clk_sixth_us = t_cmp_clk_sixth * 1e6
 let supply_current_ua = -supply_current * 1e6
 
-* Rising edge n after the release is at 1.25 + n us. CAL falls on edge 40 (2 synchroniser,
-* 20 settle and 18 search clocks), DONE rises 16 clocks later on edge 56, and CMP_CLK rises
-* at the falling edges 0.5 us after edges 24 and 39. Each edge may come up to 10 ns late.
+* Rising edge n after the release is at 1.25 + n us. CAL falls on edge 46 (2 synchroniser,
+* 26 settle and 18 search clocks), DONE rises 16 clocks later on edge 62, and CMP_CLK rises
+* at the falling edges 0.5 us after edges 30 and 45. Each edge may come up to 10 ns late.
 let late = 0.01
 let expected_code = @vtarget[dc] - 1
 let failures = (code ne expected_code)
-let failures = failures + ((t_cal_fall_us lt 41.25) or (t_cal_fall_us gt 41.25 + late))
-let failures = failures + ((t_done_us lt 57.25) or (t_done_us gt 57.25 + late))
-let failures = failures + ((t_cmp_clk_first_us lt 25.75) or (t_cmp_clk_first_us gt 25.75 + late))
-let failures = failures + ((t_cmp_clk_sixth_us lt 40.75) or (t_cmp_clk_sixth_us gt 40.75 + late))
+let failures = failures + ((t_cal_fall_us lt 47.25) or (t_cal_fall_us gt 47.25 + late))
+let failures = failures + ((t_done_us lt 63.25) or (t_done_us gt 63.25 + late))
+let failures = failures + ((t_cmp_clk_first_us lt 31.75) or (t_cmp_clk_first_us gt 31.75 + late))
+let failures = failures + ((t_cmp_clk_sixth_us lt 46.75) or (t_cmp_clk_sixth_us gt 46.75 + late))
 
 echo "code = $&code"
 echo "t_cal_fall_us = $&t_cal_fall_us"

@@ -6,8 +6,10 @@
 // lowers OUT). cal and hold then fall with the code frozen, done rises RUN_CLOCKS later, and
 // from then on the logic's own clock is gated off.
 
+// SETTLE_CLOCKS: the DAC reference comes within 1 % about 27 us after a 1 us supply ramp at
+// ff, 125 C, so the first decision falls 5 us after that.
 module cal_sar #(
-    parameter int SETTLE_CLOCKS = 20,
+    parameter int SETTLE_CLOCKS = 26,
     parameter int RUN_CLOCKS    = 16
 ) (
     input  logic clk,

@@ -4,7 +4,7 @@
 module cal_sar_tb;
 
     localparam real PERIOD        = 1000.0;
-    localparam int  SETTLE_CLOCKS = 20;
+    localparam int  SETTLE_CLOCKS = 26;
     localparam int  RUN_CLOCKS    = 16;
     localparam int  FIRST_TRIAL   = 2 + SETTLE_CLOCKS;
     localparam int  CAL_FALL      = FIRST_TRIAL + 18;

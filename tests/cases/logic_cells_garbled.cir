@@ -10,6 +10,6 @@ Vt3 trim3 0 0
 Vt2 trim2 0 1.8
 Vt1 trim1 0 1.8
 Vt0 trim0 0 1.8
-Vcal cal 0 pwl(0 1.8 41.25u 1.8 41.26u 0)
+Vcal cal 0 pwl(0 1.8 47.25u 1.8 47.26u 0)
 Vdone done 0 0
-Vcmp_clk cmp_clk 0 pulse(0 1.8 25.75u 10n 10n 480n 3u)
+Vcmp_clk cmp_clk 0 pulse(0 1.8 31.75u 10n 10n 480n 3u)
