@@ -629,3 +629,145 @@ The final value after settling
   of 140 to 145 us after release. The known-answer case ``startup_tail`` has VREF 0.5 %
   low at 100 us and creeping to its final value by 120 us; the old window read it as
   about 0.06 %.
+
+Fourth pass: every part calibrates
+----------------------------------
+
+The replica's start-up
+  With its pnps off a Banba core is two plain resistors, so its amplifier sees no error at
+  any current, and the replica sat in that state after a 1 ms ramp (GH 1.25 V, hx 0.17 V,
+  VREF 0.10 V at tt). Its old start-up compared a source-unit copy on GH with an eighth of
+  a PTAT current and let go at about 31 nA a unit. No fixed current can serve as the
+  threshold: the branch current is about VEB/R2 + dVBE/R1 and nearly constant, VEB/R2
+  alone falls with temperature, and a PTAT current above VEB/R2 at -40 C is above the run
+  current at 125 C. The start-up now senses the pnp's own conduction. A PMOS pair compares
+  the replica's hx with the emitter of a reference pnp (QHR, one unit) fed about 0.12 uA
+  from the beta multiplier's gate A, and while hx is below it a switch pulls GH down
+  through a 4 uA limit (MHPI from hq). So the reference never comes from GH, and the
+  release lands on VEB/R2 at each temperature plus a few tens of nA in Q1. A second switch
+  (MHPE) opens once the replica carries more than about twice its run current, so the
+  start-up cannot hold the resistor body's false operating point (GH at 0 V) either.
+
+  ==================  ===================  ===========  ==============
+  process, temp       unit at release      unit in run  hx / hr (V)
+  ==================  ===================  ===========  ==============
+  tt, 27 C            0.270 uA             0.540 uA     0.598 / 0.638
+  tt, -40 C           0.339 uA                          0.747 / 0.771
+  tt, 125 C           0.168 uA                          0.370 / 0.432
+  ss, -40 C           0.298 uA             0.470 uA     0.751 / 0.770
+  ss, 125 C           0.144 uA                          0.364 / 0.430
+  ff, -40 C           0.406 uA                          0.754 / 0.772
+  ff, 125 C           0.205 uA             0.625 uA     0.380 / 0.433
+  ==================  ===================  ===========  ==============
+
+  Release points with GH forced and swept; run currents from ``bias_start`` at each
+  corner's own temperature (bias branch before the merge with the cascoded beta
+  multiplier). At ff_hot, 125 C, 1.98 V the pull-down path leaks 0.23 nA out of GH against
+  the replica amplifier's 2 uA tail.
+
+The core's start-up against a stuck GH
+  ``core_startup`` compared a core source copy on G with 0.75 of a copy on GH. With G held
+  at 1.25 V through 1 MOhm and GH forced to the same stuck value, it stayed satisfied for
+  30 us at tt while VREF sat at 0.237 V against TX at 0.239 V, Q1 off. It now senses
+  VREF - TX, which is R3 times the core's Q1 current and zero with the pnps off, with a
+  W4 L1 pair near weak inversion on a 0.25 uA tail biased from IBP, so nothing of it comes
+  from GH. The same run then ends with x at 0.670 V and VREF - TX at 0.129 V. It trips at
+  VREF - TX of 0.124 V (tt, 27 C), 0.099 V (ss, -40 C) and 0.256 V (ff, 125 C), 0.36 to
+  0.46 uA a unit, and leaks 37 pA out of G at ff_hot, 125 C. Like the replica's it has a
+  ceiling switch (MPE), because the dac bench at tt found a DC point with GH at 0.33 V and
+  VREF at 1.73 V held by its starved tail, and its pull-down is about 6 uA (W0.42 L8)
+  because one of about 30 uA dragged G and GH to 0.79 V in CAL. The port list is now
+  VDD VSS G TX VREF IBP.
+
+Settling of GH and IREF
+  The replica amplifier's tail went from 0.25 to 2 uA (MHT W16 L4, loads W16 L8), so GH
+  comes within 1 % of its DC point about 5 us after a 1 us ramp. The DAC line carries
+  about 40 pF of unit gates that IREF alone charged in about 100 us, so a follower from VDD
+  (MPF) lifts it while eight DAC-unit copies draw less than about 0.93 of their share of
+  IREF, with its gate clamped by a diode stack so that the line does not overshoot.
+  ``bias_start`` now loads the bias block with the held core, its start-up, the amplifier
+  and the DAC at mid-scale, judges GH and the line by the currents of one source unit and
+  one DAC unit against a checked DC point, and prints the time from which each stays
+  within 1 %:
+
+  ======  =======  =========  ===========  ====================
+  ramp    corner   GH (us)    IREF (us)    replica_err_pct
+  ======  =======  =========  ===========  ====================
+  1 us    tt       5.0        19.1         0.88 (0.72 merged)
+  1 us    ss_cold  6.7        11.3         0.30
+  1 us    ff_hot   4.6 (5.4)  25.0 (26.9)  2.05 (2.37 merged)
+  50 us   tt       -9.9       4.8          0.30
+  50 us   ss_cold  -5.6       12.2         0.55
+  50 us   ff_hot   -18        -3.4         0.13
+  1 ms    all      < 0        < 0          0.0004 or less
+  10 ms   tt       < 0        < 0          0.0001
+  ======  =======  =========  ===========  ====================
+
+  Times run from the end of the ramp, and a negative time means within 1 % before it
+  ended (sim ``bias_start`` on the bias branch; the figures in brackets are the merged
+  circuit with the cascoded beta multiplier, and ``bias_start`` at ff_hot after the 10 ms
+  ramp and at ss_cold after the 1 ms ramp read 0.00004 and 0.0004 %). At ff_hot, 125 C
+  the pre-charge hands over at about 0.86 of the line's current and the rest follows the
+  line's own time constant of about 6.7 us, so the row ``bias_replica`` misses there after
+  the 1 us ramp. Three attempts did not move it: a larger hand-over ratio (W1.1,
+  cascoded) gave 27.1 us, one to three clamp diodes 25.2 us each, and the 2 uA replica
+  tail 25.1 us. The search itself waits for it instead: the settle wait of ``cal_sar`` is
+  now 26 clocks instead of 20, so the first decision falls about 31.75 us after a 1 us
+  ramp, 5 us after IREF is within 1 % at ff_hot. CAL falls 46 us after release and DONE 62
+  us after it, inside the 100 us of the settling row.
+
+  Failures on the way: an unlimited pull-down on GH took GH to 0.43 V and VREF to 1.72 V,
+  because the comparator lets go about 0.5 us late (now limited to 4 uA); at ss_cold the
+  replica comparator's output sat at 0.38 to 0.64 V in run because its tail kept only
+  0.28 V (now a threshold of an eighth of the tail); the ``bias_start`` operating point at
+  ss_cold landed with GH near 0 V (nodesets on GH, G and the DAC line); the ``held`` bench
+  at tt and -40 C landed on the resistor body's false point and the new start-up held it
+  there (the ceiling switch MHPE); the first follower overshot the DAC line about fourfold,
+  and a clamp of eight DAC-unit diodes then slowed its gate to 13 mV/us (two W1 L4 diodes
+  now). With the trapezoidal rule the probe currents of ``bias_start`` rang by about
+  1.6 %, so the bench integrates with Gear. A 10 ms ramp at the bench's 50 ns step cost
+  1223 CPU-s, so the step now grows to a two-thousandth of a slow ramp.
+
+The trim weight over the supply
+  With a real 12 mV offset at ss_cold and -40 C the trim found at 1.62 V moved VREF by
+  9.3 and 9.0 mV at 1.98 V. The DAC's current held (IREF +0.26 %), but the amplifier's gm
+  did not. Measured from 1.62 to 1.98 V with the whole analog circuit at codes 0 and 63:
+
+  =============  ==========  ==========  ==========  =======  ========  =======
+  corner, temp   beta, B     IBP         tail        gm       DAC unit  range
+  =============  ==========  ==========  ==========  =======  ========  =======
+  ss_cold, -40   +5.03 %     +7.60 %     +8.10 %     +7.76 %  +0.43 %   -6.88 %
+  tt, -40        +4.88 %     +7.35 %     +7.79 %     +7.38 %  +0.42 %   -6.55 %
+  tt, 125        +3.13 %     +4.58 %     +4.83 %     +4.26 %  +0.35 %   -3.75 %
+  ff_hot, 125    +3.03 %     +4.43 %     +4.66 %     +3.76 %  +0.35 %   -3.34 %
+  =============  ==========  ==========  ==========  =======  ========  =======
+
+  MB's drain and MNA's drain (A, 0.97 to 1.33 V) follow the supply and give about 5 %,
+  MNI's drain (IBP, 0.38 to 0.74 V) about 2.6 % more, and the amplifier's tail mirror
+  about 0.5 %. MB now has a PMOS cascode (MBC, lvt W40 L1) on a regular-VT diode, MNA, MNB
+  and MNI have lvt W4 L2 cascodes on B, and the amplifier's bias diode and tail go from W2
+  L4 to W4 L8. The cascode gate PCB carries nothing until B rises, so MBC first blocked
+  MB and the multiplier did not start (0.87 nA at tt after the 1 us ramp); START now pulls
+  PCB down (MSIC). The cascodes lower the beta current by about 6 %, which took the range
+  to 29.06 mV at tt, so the DAC's reference diode has 31 units instead of 30. The range
+  now moves 0.17 to 0.25 % over the supply at every corner and both temperature ends
+  (3.3 to 6.9 % before; sim ``dac`` with ``supply_ends=1``), and the 12 mV parts at
+  ss_cold, -40 C move 0.38 and 0.42 mV. trim_dac's bit inverters MIP0 to MIP2 are now
+  L0.35: at ff_hot, 125 C one leaked 15.4 nA at L0.15 and 0.018 nA at L0.35, and the
+  inverter's delay at ss_cold, -40 C grew from 1.01 to 1.53 ns.
+
+Benches on real offsets
+  ``line_ends`` and ``psr`` made their end-code parts from DAC units on IREF, which scale
+  with the DAC, so the trim weight's fall with the supply cancelled and ``line_trimmed``
+  read 0.34 mV where a real part moved 9 to 10 mV. Both now shift the input pair's
+  threshold as the startup bench does (side 1 is -12 mV and ends near code 58, side 2
+  +12 mV near code 5, read back and checked), print the code, and stop when it is more
+  than 10 codes from its end. Before the trim weight was fixed they read 4.0 to 9.3 mV
+  and 30.6 to 40.5 dB on those parts. ``psr`` now also checks the start of its run-mode
+  transient and redoes a false one from zero.
+
+The slow ramp on the whole circuit
+  The 1 ms rows cost 160 to 200 CPU-s at tt and ss_cold. At ff_hot the run took far
+  longer: its ramp alone (to 5 us after the ramp) needed 154,449 Newton iterations for
+  11,165 time points, 14 a point, where a 50 us ramp at tt needs about 2.6, with nothing
+  in the waveforms but a smooth start near 0.5 V of supply.

@@ -330,8 +330,16 @@ the bias block alone. The numbering continues the table above.
      - A replica start-up that lets go only above VEB/R2 at -40 C, against a reference
        that does not come from GH.
      - Rows on ``bias_start`` with 1 ms and 10 ms ramps and on the whole circuit with a
-       1 ms ramp, at every corner.
-     - Open (``slow-ramp`` in ``signoff/pending``).
+       1 ms ramp, at every corner: ``bias_replica`` (the replica within 1 % of its DC
+       point 20 us after ramps of 1 us, 50 us, 1 ms and 10 ms) and ``function_slow_ramp``,
+       ``done_valid_slow_ramp`` and ``vref_held_slow_ramp``.
+     - The replica's start-up now senses its own Q1 against a unit pnp fed from the beta
+       multiplier, and ``core_startup`` senses VREF - TX with its bias from IBP, so neither
+       is satisfied by a stuck GH (``doc/design_notes.rst``, fourth pass). After the 1 ms
+       ramp the whole circuit ends at 0.8008 V at ss_cold and 0.8044 V at ff_hot with
+       VREF held within 0.77 and 0.84 % (sim ``startup``, merged circuit); ``bias_start``
+       reads 0.0004 % at ss_cold after 1 ms and 0.00004 % at ff_hot after 10 ms. CI
+       results are in the README.
    * - 23
      - ss_cold, 1 us ramp, a part with 9 mV of input offset: the search ends at code 43
        (-9 mV: code 18) instead of about 52 (11), 3.9 mV (3.1 mV) from null, because GH is
@@ -341,9 +349,14 @@ the bias block alone. The numbering continues the table above.
      - A row on the whole circuit with a real input offset of +-12 mV at every corner and
        both ramps. The startup bench now takes the offset as ``vos``, a threshold shift of
        the input pair on top of the kit's own.
-     - Known answer at tt after the 50 us ramp: +5 mV moves the code from 31 to 20 and
-       leaves 0.44 mV at the inputs (``tests/offset_known.sh``, own). The fix and its row
-       are open (``offset-settle``).
+     - A 2 uA replica amplifier and a pre-charge of the DAC line bring IREF within 1 % of
+       its DC point 11 to 27 us after the 1 us ramp, and the settle wait is now 26 clocks,
+       so the first decision falls 5 us after the slowest (ff_hot). Row
+       ``offset_trimmed`` (+-12 mV after the 1 us ramp, every corner): 0.29 and 0.11 mV at
+       ss_cold (codes 56 and 6, 20-clock wait) and 0.11 and 0.27 mV at ff_hot (26-clock
+       wait, sim ``startup``). The row covers the 1 us ramp only; the 50 us ramp was run by
+       hand before the fix (ss_cold +12 mV 0.648 mV) and not after it. ``bias_replica``
+       misses at ff_hot after the 1 us ramp (2.37 %, ``signoff/pending``).
    * - 24
      - ss_cold, -40 C, a part with a real 12 mV offset: the trim found at 1.62 V moves VREF
        by 9.8 and 10.0 mV from 1.62 to 1.98 V, because the input-referred trim weight
@@ -352,9 +365,13 @@ the bias block alone. The numbering continues the table above.
      - serious
      - The trim weight held within 1 % over the supply; the trimmed benches take a real
        offset.
-     - ``line_trimmed`` and ``psr_trimmed`` on a real offset; the DAC range at 1.62 and
-       1.98 V at every corner.
-     - Open (``trim-supply``).
+     - ``line_trimmed`` and ``psr_trimmed`` on a real offset (the input pair's threshold
+       shifted by -12 and +12 mV); own row ``dac_range_supply``, the DAC range at 1.62 and
+       1.98 V at every corner and both temperature ends.
+     - The beta multiplier and the amplifier's bias copy are cascoded and the tail mirror is
+       W4 L8. The range now moves 0.17 to 0.25 % over the supply (3.3 to 6.9 % before), and
+       the 12 mV parts at ss_cold, -40 C move VREF 0.38 and 0.42 mV (9.3 and 9.0 before;
+       sim ``dac`` and ``line_ends``, amplifier branch). CI results are in the README.
    * - 25
      - CI on a machine of this project's kind, set to 2 cores: ``make test`` took 180
        CPU-minutes, 93 of them in the eleven whole-circuit runs at 451 to 575 CPU-s each.
@@ -387,7 +404,10 @@ the bias block alone. The numbering continues the table above.
      - minor
      - Budget with all eight units and the L80 counts.
      - ``make mismatch-budget``.
-     - Open (``budget-units``).
+     - All eight units of each branch are shifted and the resistors carry the L80 counts:
+       the groups add up to 3.00 mV at tt against 3.40 mV on 30 samples, leaving about
+       1.6 mV in quadrature unexplained, within the sample's uncertainty
+       (``doc/design_notes.rst``, Mismatch budget).
    * - 28
      - The 3x3 pnp array has no dummy ring; trim_dac's bit inverters are pfet L0.15, which
        leak about 1 uA at ff, 125 C; the startup bench's final value was the mean 1 us
@@ -398,6 +418,9 @@ the bias block alone. The numbering continues the table above.
      - DRC and LVS of the redrawn core; ``startup``.
      - The final value is now the mean of 140 to 145 us after release; the known-answer
        case ``startup_tail`` (0.5 % low at 100 us, settled by 120 us) reads 0.5 % (own).
+       trim_dac's bit inverters are L0.35 (15.4 nA of leakage each at ff_hot, 125 C, at
+       L0.15 and 0.018 nA now, by a run of the DAC alone). The dummy ring stays for the
+       redrawn core (``core-dummies`` in ``signoff/pending``).
        The dummy ring and the inverters are open (``core-dummies``).
 
 The logic co-simulated against its transistors

@@ -53,12 +53,14 @@ res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
 | DONE | out | high when calibration is over and VREF has settled to within 0.5 % |
 | TRIM5..TRIM0 | out | the trim code found, for test |
 
-After RST_N rises the logic synchronises the release over two clocks, waits 20 clocks
+After RST_N rises the logic synchronises the release over two clocks, waits 26 clocks
 for the bias with the trim code at mid-scale, and then decides the six trim bits MSB
-first, three clocks a bit. CAL falls 39 to 40 clocks after the release, and DONE rises 16
-clocks later, so a user can start conversions on DONE. The 20 clocks cover the bias's
-settling (the beta multiplier's current within 0.012 % of its final value 20 us after the
-supply ramp ends at every corner, row `bias_startup`)
+first, three clocks a bit. CAL falls 45 to 46 clocks after the release, and DONE rises 16
+clocks later, so a user can start conversions on DONE. The 26 clocks cover the bias's
+settling: the DAC's reference comes within 1 % of its DC value 11 to 27 us after a 1 us
+supply ramp (slowest at ff_hot, 125 C), so the first decision falls about 5 us after it,
+and the held gate GH within 1 % after about 5 us (rows `bias_startup` and `bias_replica`,
+`doc/design_notes.rst`),
 and the 16 clocks the loop's (VREF within 0.1 % of its final value 2.8 to 4.2 us after
 CAL falls, in the whole-circuit runs of `doc/design_notes.rst`).
 
@@ -175,7 +177,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 CI (`.ci/run`) installs its Debian packages, checks for the other tools, builds
 everything from source, runs `make` (the main job) and then `make test`, and prints the
 CPU time of `make test` and the `cpu_s` figure that every whole-circuit run prints
-(ngspice's user plus system time), each against its budget: 120 CPU-minutes for
+(ngspice's user plus system time), each against its budget: 150 CPU-minutes for
 `make test` and 3 CPU-minutes a whole-circuit run, so that CI fits two hours on a 2-core
 machine. CPU time moves with the machine's load, so CI prints these figures and does not
 judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`).
