@@ -47,8 +47,10 @@ test: own-tests signoff
 own-tests: netlists logic layout
 	bash tests/run_own_tests.sh
 
-# sign-off runs as many benches at once as the machine has cores
-SIGNOFF_JOBS ?= $(shell nproc)
+# Sign-off runs as many benches at once as the machine has cores, but at most four: runs
+# side by side are memory-bound, and make test took 240 CPU-minutes with eight at once
+# against 153 with two (CI runs 1 and 2).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # the drawn core alone first, then the macro with the core extracted
 signoff: netlists logic layout

@@ -34,6 +34,8 @@ Vends ends_level 0 {supply_ends}
 * core's and its replica's nodes are started near their values.
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
 .nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
+* at ss_cold the point also needs the held gate and the DAC line, or VREF lands at -5e9 V
+.nodeset v(gh)={vdd - 0.85} v(xdut.g)={vdd - 0.85} v(xdut.iref)=0.45
 
 .control
 set num_threads=1

@@ -767,7 +767,31 @@ Benches on real offsets
   transient and redoes a false one from zero.
 
 The slow ramp on the whole circuit
-  The 1 ms rows cost 160 to 200 CPU-s at tt and ss_cold. At ff_hot the run took far
-  longer: its ramp alone (to 5 us after the ramp) needed 154,449 Newton iterations for
-  11,165 time points, 14 a point, where a 50 us ramp at tt needs about 2.6, with nothing
-  in the waveforms but a smooth start near 0.5 V of supply.
+  After the 1 ms ramp the whole circuit calibrates at every corner (sim ``startup``,
+  merged circuit: 0.8008 V at ss_cold and 0.8044 V at ff_hot, VREF held within 0.77 and
+  0.84 %, code 31). The runs cost 193 CPU-s at ss_cold and 761 at ff_hot, against the 3
+  CPU-minutes a whole-circuit run may take. The ramp alone at ff_hot (to 5 us after it)
+  took 154,449 Newton iterations for 11,165 time points, 14 a point, with smooth
+  waveforms and the comparator's output at 0 V throughout. Copies of the same deck up to
+  400 us of the ramp took 5.4 iterations a point with the co-simulated logic and 3.3 with
+  the logic replaced by fixed sources, and the whole ramp without the logic 2.5 (26,277
+  for 10,412 points, 57 s). So the event-driven part of ngspice costs the iterations, and
+  it costs more as the supply rises. A step cap of 1 us for the ramp with breakpoints
+  every 100 ns after release did not shorten the run, and neither did dropping the
+  supply division of the bridges' inputs or the supply scaling of their outputs (51,151
+  to 54,678 iterations to 700 us, against 54,678). The cost is left as it is and written
+  in ``signoff/pending`` (``cpu-slow-ramp``).
+
+Two failures of the merged circuit in CI run 7
+  The bias and amplifier changes were each run on their own before they were merged, and
+  the first CI run of the merged circuit (7, 22aaad2) failed in two places. The dac bench
+  at ss_cold found its operating point with VREF at -5e9 V (the resistor body's false
+  point) and its transient then stopped at 0.3 us with "timestep too small" on
+  core_startup's tail node; it now gives GH, G and the DAC line a nodeset beside the
+  core's, as ``bias_start`` does, and the same run reads VREF 0.794 V at the operating point
+  and 0.40 % for the range over the supply (sim ``dac`` at ss_cold, -40 C). The planted
+  start-up fault's patch no longer applied, since the cascodes moved the lines around
+  the injector, and was typed out again against the present device list; the patched
+  block reads 111.7 % in ``bias_start`` at tt after the 1 us ramp, so it is still caught.
+  The run also took 163.9 CPU-minutes for ``make test`` with eight benches at once, so
+  sign-off now runs at most four at a time.

@@ -19,7 +19,7 @@ trim step.
        │ IREF ──► trim_dac ───┼─────────────────────────────┼─► FP, FN             │
        │ GH, GHC (held gate)  │ y: R1-Q2(8) ∥ R2a-TY-R2b    │ OUT                  │
        │                      │ M3 ─► VREF ─► R3            │                      │
-       │                      │ core_startup on G           │                      │
+       │                      │ core_startup on VREF - TX   │                      │
        └──────────────────────┴─────────────────────────────┴──────────────────────┘
  cal_switch  run: INP ← TY, INN ← TX, G ← OUT    CAL: INP, INN ← TX, G ← GH, OUT ← GHC while HOLD
  cmp_sa      StrongARM and SR latch, OUT against GH, clocked by CMPCLK ─► CMP
@@ -39,7 +39,12 @@ estimated wire loads.
 GH, the gate that holds the core during calibration, comes from a replica of the core
 balanced by its own small amplifier, so the held core runs within about 2 % of its run
 current at every corner, and IREF, the DAC's reference, is a cascoded copy of it that
-moves less than 0.3 % over the supply range. Every resistor is built from one
+moves less than 0.3 % over the supply range. A Banba core with its pnps off is two plain
+resistors in which no amplifier sees an error, so both start-ups sense the pnps' own
+conduction: the replica's compares its Q1 with a reference pnp fed from the beta
+multiplier, and `core_startup` senses VREF - TX, which is R3 times the core's Q1 current.
+The beta multiplier and the amplifier's bias are cascoded, so the trim's weight at the
+amplifier input moves less than 0.3 % over the supply. Every resistor is built from one
 res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
 
 ## Ports
@@ -180,7 +185,7 @@ CPU time of `make test` and the `cpu_s` figure that every whole-circuit run prin
 (ngspice's user plus system time), each against its budget: 150 CPU-minutes for
 `make test` and 3 CPU-minutes a whole-circuit run, so that CI fits two hours on a 2-core
 machine. CPU time moves with the machine's load, so CI prints these figures and does not
-judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`).
+judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`), but at most four.
 
 CI run 6 (5bbee14, a clean clone on the 8-core machine with ../shared beside it and an
 empty HOME, 2026-12-26) was green: 43 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
