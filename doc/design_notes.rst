@@ -526,7 +526,8 @@ Mismatch budget
   ====================  ===============  ===========  ==============  ===============  ==============
 
   The groups add up to 3.00 mV at tt (2.61 mV without the trim residual), against 3.40 mV
-  on the 30 samples of the ``sigma`` row at tt (CI run 6), so about 1.6 mV in
+  on the 30 samples of the ``sigma`` row at tt (CI run 6, before the fourth pass; CI run 8
+  read 3.89 mV on the fourth-pass circuit, not yet explained), so about 1.6 mV in
   quadrature, a fifth of the variance, is not explained by the list. A sigma from 30
   samples is only good to about +-0.45 mV, so that gap is within the uncertainty of the
   sample. At ss_cold the groups add up to 3.59 mV, with the sigmas taken at tt; no 30-sample

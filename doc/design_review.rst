@@ -371,7 +371,7 @@ the bias block alone. The numbering continues the table above.
      - The beta multiplier and the amplifier's bias copy are cascoded and the tail mirror is
        W4 L8. The range now moves 0.17 to 0.25 % over the supply (3.3 to 6.9 % before), and
        the 12 mV parts at ss_cold, -40 C move VREF 0.38 and 0.42 mV (9.3 and 9.0 before;
-       sim ``dac`` and ``line_ends``, amplifier branch). CI results are in the README.
+       sim ``dac`` and ``line_ends``, amplifier branch). CI run 8 met these rows at every corner (README).
    * - 25
      - CI on a machine of this project's kind, set to 2 cores: ``make test`` took 180
        CPU-minutes, 93 of them in the eleven whole-circuit runs at 451 to 575 CPU-s each.

@@ -86,7 +86,10 @@ same name and ports as the transistor netlist from that netlist, so the co-simul
 is always the one the flow writes. Its inputs are loaded by the cells' pin capacitance
 from Liberty and read at half the supply, and its outputs follow the supply through about
 a _1 cell's output resistance. The rows `startup`, `function`, `function_tt`,
-`supply_current`, `done_valid` and `vref_held` come from these runs. The logic's
+`supply_current`, `done_valid` and `vref_held` come from these runs, and so do the own
+rows on parts with a real input offset of -12 and +12 mV (`offset_trimmed`, a threshold
+shift of the amplifier's input pair) and after a 1 ms supply ramp (`function_slow_ramp`,
+`done_valid_slow_ramp`, `vref_held_slow_ramp`). The logic's
 transistors keep a row of their own, `logic_transistors`: the `logic_cells` bench runs one
 search against a known code on the kit's transistor-level cells at every corner and counts
 the failed checks of the code and of the CAL, DONE and comparator-clock edges.
@@ -105,51 +108,59 @@ with those transistors added unconnected reads the transistor-level VREF exactly
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 6 below (5bbee14, a clean clone). In every row the core is the
+`make test` in CI run 8 below (048527d, a clean clone). In every row the core is the
 drawn layout, extracted by Magic with capacitance only (the run's netlist folder holds
 `bgr_core.spice` as extracted); the other blocks are schematics with estimated wire
 loads, which is why signoff labels the rows "on the schematic". The whole-circuit rows
 co-simulate the logic, as described above. "Not measured" marks the rows whose parts are
 not built. The held-VREF row misses after the 1 us ramp, where VREF is still near 0 V at
-the end of the ramp and then overshoots as the core starts (up to 1.65 V at tt).
+the end of the ramp and then overshoots as the core starts (0.85 to 1.04 V, 1.65 V before
+the new start-ups), and the replica row misses at ff_hot after the 1 us ramp, where the
+DAC line needs 26.9 us to come within 1 % (the search waits for it, see above).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 37.231 | ppm/C | ff_hot | 34.302 | 37.231 | met on the schematic |
-| VREF box drift after calibration, stretch goal | at most 40 | 37.231 | ppm/C | ff_hot | 34.302 | 37.231 | met on the schematic (stretch) |
-| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 3.3969 | mV | tt, sigma of 30 samples | 3.3969 | 3.3969 | met on the schematic |
-| VREF sigma after calibration, stretch goal | at most 2.5 | 3.3969 | mV | tt, sigma of 30 samples | 3.3969 | 3.3969 | missed on the schematic (stretch) |
-| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.3162 | mV | tt, sigma of 30 samples | 1.3162 | 1.3162 | measured on the schematic (stretch) |
-| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.11535 | mV | tt, sigma of 30 samples | 0.11535 | 0.11535 | measured on the schematic (stretch) |
-| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.3865 | mV | ff_hot temp=125 | 0.1133 | 0.3865 | met on the schematic |
-| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.477 | dB | ff_hot vdd=1.62 | 46.477 | 55.182 | met on the schematic |
-| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 2.4865e-07 | % | tt tramp=5e-05 | 0 | 2.4865e-07 | met on the schematic |
-| phase margin of the amplifier loop through the core | at least 55 | 74.021 | deg | ss_cold | 74.021 | 80.782 | met on the schematic |
-| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 38.891 | uA | tt tramp=5e-05 | 38.891 | 38.891 | met on the schematic |
-| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 27.304 | mV | ff_hot | 27.304 | 27.899 | met on the schematic |
-| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.4492 | mV | ss_cold | 0.4439 | 0.4492 | met on the schematic |
-| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.3605 | mV | tt tramp=5e-05 sample 3 | 0.0327 | 0.3605 | met on the schematic |
-| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80454 | V | ff_hot tramp=1e-06 | 0.80076 | 0.80454 | met on the schematic |
-| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0.97853 | % | tt tramp=1e-06 | 0 | 0.97853 | met on the schematic |
+| VREF box drift over -40 to 125 C after calibration at the corner's temperature and supply | at most 100 | 37.395 | ppm/C | ff_hot | 34.142 | 37.395 | met on the schematic |
+| VREF box drift after calibration, stretch goal | at most 40 | 37.395 | ppm/C | ff_hot | 34.142 | 37.395 | met on the schematic (stretch) |
+| VREF sigma after calibration (DC search of the same sign test), 30 mismatch samples at 27 C | at most 5 | 3.8866 | mV | tt, sigma of 30 samples | 3.8866 | 3.8866 | met on the schematic |
+| VREF sigma after calibration, stretch goal | at most 2.5 | 3.8866 | mV | tt, sigma of 30 samples | 3.8866 | 3.8866 | missed on the schematic (stretch) |
+| amplifier input-referred offset before calibration, sigma of 30 samples (reported) | no limit | 1.0884 | mV | tt, sigma of 30 samples | 1.0884 | 1.0884 | measured on the schematic (stretch) |
+| amplifier input-referred offset after calibration, sigma of 30 samples (reported) | no limit | 0.12414 | mV | tt, sigma of 30 samples | 0.12414 | 0.12414 | measured on the schematic (stretch) |
+| VREF change from 1.62 to 1.98 V at both temperature ends | at most 4 | 0.2784 | mV | ff_hot temp=125 | 0.0164 | 0.2784 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V | at least 40 | 46.855 | dB | ff_hot vdd=1.62 | 46.855 | 54.796 | met on the schematic |
+| VREF error from its final value 100 us after reset release, supply ramps of 1 us and 50 us ending before release | at most 0.5 | 8.117e-07 | % | ss_cold tramp=5e-05 | 1.2431e-07 | 8.117e-07 | met on the schematic |
+| phase margin of the amplifier loop through the core | at least 55 | 74.243 | deg | ss_cold | 74.243 | 81.072 | met on the schematic |
+| supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 43.23 | uA | tt tramp=5e-05 | 43.23 | 43.23 | met on the schematic |
+| offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 27.68 | mV | ss_cold | 27.68 | 28.224 | met on the schematic |
+| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.4553 | mV | tt | 0.446 | 0.4553 | met on the schematic |
+| whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.262 | mV | tt tramp=5e-05 sample 4 | 0.0111 | 0.262 | met on the schematic |
+| whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80445 | V | ff_hot tramp=1e-06 | 0.80078 | 0.80445 | met on the schematic |
+| beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0 | % | tt tramp=1e-06 | 0 | 0 | met on the schematic |
 | real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
 | self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.3443 | mV | ff_hot side=1 temp=125 | 0.0144 | 0.3443 | met on the schematic |
-| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 0.0088468 | % | ss_cold tramp=1e-06 | 3.1907e-05 | 0.0088468 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79547 | V | ss_cold | 0.79547 | 0.79931 | met on the schematic |
-| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80973 | V | ff_hot | 0.80606 | 0.80973 | met on the schematic |
-| VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 1.2744 | % | ff_hot temp=-40 | 0.70844 | 1.2744 | met on the schematic |
-| core branch current held from GH against its run current at the same code | at most 5 | 2.1672 | % | ff_hot temp=125 | 1.8577 | 2.1672 | met on the schematic |
-| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.28651 | % | ff_hot temp=-40 | 0.1915 | 0.28651 | met on the schematic |
-| supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 46.39 | dB | ff_hot side=2 vdd=1.62 | 46.39 | 58.156 | met on the schematic |
-| phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 73.32 | deg | ss_cold code=63 | 73.32 | 82.259 | met on the schematic |
-| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4652 | mV | tt sample 3 | 0.4041 | 0.4652 | met on the schematic |
-| trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 24.515 | mV | tt sample 1 | 24.515 | 27.61 | met on the schematic |
-| VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 106.67 | % | tt tramp=1e-06 | 1.1733 | 106.67 | missed on the schematic |
+| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.7552 | mV | ff_hot side=2 temp=125 | 0.2701 | 0.7552 | met on the schematic |
+| VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 6.6008e-05 | % | ff_hot tramp=1e-06 | 6.8558e-06 | 6.6008e-05 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79553 | V | ss_cold | 0.79553 | 0.7991 | met on the schematic |
+| VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80975 | V | ff_hot | 0.80604 | 0.80975 | met on the schematic |
+| VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 0.91925 | % | ff_hot temp=-40 | 0.25484 | 0.91925 | met on the schematic |
+| core branch current held from GH against its run current at the same code | at most 5 | 1.746 | % | ff_hot temp=125 | 1.4704 | 1.746 | met on the schematic |
+| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.12181 | % | ff_hot temp=-40 | 0.080916 | 0.12181 | met on the schematic |
+| supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 44.377 | dB | ff_hot side=2 vdd=1.62 | 44.377 | 52.399 | met on the schematic |
+| phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 73.535 | deg | ss_cold code=63 | 73.535 | 82.341 | met on the schematic |
+| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4767 | mV | tt sample 3 | 0.4445 | 0.4767 | met on the schematic |
+| trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 26.87 | mV | tt sample 1 | 26.87 | 28.585 | met on the schematic |
+| VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 100.03 | % | tt tramp=1e-06 | 0.37381 | 100.03 | missed on the schematic |
 | calibration logic on the kit's transistor-level cells: failed checks of one search (code, CAL and DONE edges, comparator clock) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| offset left at the amplifier inputs after calibration, at most one step, on parts with a real input offset of -12 and +12 mV after the 1 us ramp | at most 0.5 | 0.3737 | mV | tt tramp=1e-06 vos=0.012 | 0.0487 | 0.3737 | met on the schematic |
+| whole circuit after a 1 ms supply ramp: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80445 | V | ff_hot tramp=0.001 | 0.80078 | 0.80445 | met on the schematic |
+| VREF within 0.5 % of its final value when DONE rises, after a 1 ms supply ramp | at most 0.5 | 1.9144e-05 | % | ff_hot tramp=0.001 | 3.2843e-06 | 1.9144e-05 | met on the schematic |
+| VREF within 10 % of 0.8 V from the end of a 1 ms supply ramp until CAL falls, the macro held | at most 10 | 0.83939 | % | ff_hot tramp=0.001 | 0.37888 | 0.83939 | met on the schematic |
+| DAC range referred to the amplifier input, change from 1.62 to 1.98 V at both temperature ends | at most 1 | 0.42168 | % | ss_cold supply_ends=1 temp=125 | 0.32821 | 0.42168 | met on the schematic |
+| held replica 20 us after the supply ramp against its DC point: the largest error of a core source unit's current on GH, of the replica's hx and of a DAC unit's current | at most 1 | 2.3693 | % | ff_hot tramp=1e-06 | 3.5751e-05 | 2.3693 | missed on the schematic |
 
 The drawn core alone (`signoff run signoff/bgr_core.toml` in the same CI run) ends in
 SIGNOFF PASS: no DRC violation in Magic's rules or the kit's KLayout deck, LVS matched,
@@ -187,28 +198,38 @@ CPU time of `make test` and the `cpu_s` figure that every whole-circuit run prin
 machine. CPU time moves with the machine's load, so CI prints these figures and does not
 judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`), but at most four.
 
-CI run 6 (5bbee14, a clean clone on the 8-core machine with ../shared beside it and an
-empty HOME, 2026-12-26) was green: 43 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
-SIGNOFF OPEN for `selfcal_ref` (24 of 31 items, every open one in `signoff/pending`),
-18.8 minutes of wall time and 113.9 CPU-minutes for `make test`. The whole-circuit runs
-simulate the ramp and 145 us after reset release:
+CI run 8 (048527d, a clean clone on the 8-core machine with ../shared beside it and an
+empty HOME, 2026-12-26) was green: 57 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
+SIGNOFF OPEN for `selfcal_ref` (29 of 37 items, every open one in `signoff/pending`),
+47 minutes of wall time and 148.4 CPU-minutes for `make test` with four benches at once,
+1.6 CPU-minutes under its budget. CI run 7 (22aaad2), the first of this circuit, failed
+(see `doc/design_notes.rst`, fourth pass). The whole-circuit runs simulate the ramp and
+145 us after reset release:
 
-| run (corner, ramp, mismatch sample) | cpu_s, CI run 6 (co-simulated logic) | cpu_s, CI run 5 (transistor-level logic) |
-|---|---|---|
-| ff_hot_tramp_1e-06 | 66.9 | 734 |
-| ff_hot_tramp_5e-05 | 80.6 | 784 |
-| ss_cold_tramp_1e-06 | 62.2 | 806 |
-| ss_cold_tramp_5e-05 | 81.7 | 804 |
-| tt_tramp_1e-06 | 64.8 | 671 |
-| tt_tramp_5e-05 | 61.7 | 683 |
-| tt_tramp_5e-05_sample_1 | 60.7 | 836 |
-| tt_tramp_5e-05_sample_2 | 53.6 | 821 |
-| tt_tramp_5e-05_sample_3 | 57.1 | 770 |
-| tt_tramp_5e-05_sample_4 | 51.4 | 797 |
-| tt_tramp_5e-05_sample_5 | 62.1 | 791 |
-| all eleven | 703 (11.7 CPU-minutes) | 8498 (142 CPU-minutes) |
+| run (corner, ramp, offset or mismatch sample) | cpu_s, CI run 8 |
+|---|---|
+| ff_hot_tramp_0.001 | 588.6 |
+| ff_hot_tramp_1e-06 | 84.6 |
+| ff_hot_tramp_1e-06_vos_-0.012 | 107.3 |
+| ff_hot_tramp_1e-06_vos_0.012 | 68.4 |
+| ff_hot_tramp_5e-05 | 172.3 |
+| ss_cold_tramp_0.001 | 165.4 |
+| ss_cold_tramp_1e-06 | 100.0 |
+| ss_cold_tramp_1e-06_vos_-0.012 | 100.4 |
+| ss_cold_tramp_1e-06_vos_0.012 | 105.6 |
+| ss_cold_tramp_5e-05 | 97.4 |
+| tt_tramp_0.001 | 158.3 |
+| tt_tramp_1e-06 | 93.7 |
+| tt_tramp_1e-06_vos_-0.012 | 94.7 |
+| tt_tramp_1e-06_vos_0.012 | 115.9 |
+| tt_tramp_5e-05 | 104.0 |
+| tt_tramp_5e-05_sample_1 | 71.9 |
+| tt_tramp_5e-05_sample_2 | 76.7 |
+| tt_tramp_5e-05_sample_3 | 76.7 |
+| tt_tramp_5e-05_sample_4 | 83.7 |
+| tt_tramp_5e-05_sample_5 | 83.7 |
+| all 20 | 2549 (42.5 CPU-minutes) |
 
-CI makes two more whole-circuit runs: the main job's (84.3 CPU-s, before `make test`) and
-the own test of the input offset (94.8 CPU-s). The logic's transistor-level runs of row
-`logic_transistors` cost 163.5 to 176.8 CPU-s each. `make test` is 6 CPU-minutes under
-its budget.
+CI makes two more whole-circuit runs: the main job's (75.2 CPU-s, before `make test`)
+and the own test of the input offset (58.7 CPU-s). The run after the 1 ms ramp at
+ff_hot is over the 3 CPU-minutes a run may take (`cpu-slow-ramp` in `signoff/pending`).
