@@ -61,7 +61,7 @@ let tend = tstop + 1u
 * DC point at the final supply, held; it must be the running one: the replica's Q1 and the
 * core's Q1 conducting (VREF above TX by R3 times Q1's current), GH inside its range
 setplot const
-let dc_point = vector(6)
+let dc_point = vector(5)
 option rshunt=1e12
 op
 let dc_point[0] = v(xb.hx)
@@ -106,7 +106,7 @@ let gh_out = time * (gh_dev gt 0.01) * (time le tstop)
 let dac_out = time * (dac_dev gt 0.01) * (time le tstop)
 let t_gh_us = 1e6 * (vecmax(gh_out) - tramp)
 let t_iref_us = 1e6 * (vecmax(dac_out) - tramp)
-let gh_ua = 1e6 * const.dc_point[1]
+let unit_gh_ua = 1e6 * const.dc_point[1]
 let unit_dac_na = 1e9 * const.dc_point[2]
 
 echo "err_pct = $&err"
@@ -117,7 +117,7 @@ echo "iref_err_pct = $&iref_err"
 echo "replica_err_pct = $&replica_err"
 echo "t_gh_us = $&t_gh_us"
 echo "t_iref_us = $&t_iref_us"
-echo "unit_gh_ua = $&gh_ua"
+echo "unit_gh_ua = $&unit_gh_ua"
 echo "unit_dac_na = $&unit_dac_na"
 .endc
 .end
