@@ -39,7 +39,7 @@ Vends ends_level 0 {supply_ends}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12
+option reltol=1e-5 rshunt=1e12 noopiter
 let supply = @vpar[dc]
 
 * codes 0 to 63 in turn, 6 us each from 60 us; CAL falls at 2 us, and at ff_hot the loop
@@ -48,7 +48,7 @@ setplot const
 let ends_only = @vends[dc]
 if ends_only lt 0.5
   let correction = vector(64)
-  tran 50n 446u
+  tran 50n 446u 0 200n
   let word = 0
   while word lt 64
     let tend = 60u + 6u * (word + 1) - 0.2u
@@ -80,7 +80,7 @@ else
   foreach bit 5 4 3 2 1 0
     alter vc$bit pulse = [ 0 1 80e-6 10e-9 10e-9 1 2 ]
   end
-  tran 50n 120u
+  tran 50n 120u 0 200n
   let ends = vector(4)
   let i = 0
   foreach tend 59.8u 79.8u 99.8u 119.8u

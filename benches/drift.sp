@@ -33,7 +33,7 @@ Vpar supply_level 0 {vdd}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12
+option reltol=1e-5 rshunt=1e12 noopiter
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
@@ -76,7 +76,7 @@ let vrun = vector(12)
 let i = 0
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   set temp = $t
-  tran 50n 25u
+  tran 50n 25u 0 200n
   let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
   if bad gt 0
     alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]

@@ -34,7 +34,7 @@ Vpar supply_level 0 {vdd}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12
+option reltol=1e-5 rshunt=1e12 noopiter
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
@@ -81,13 +81,13 @@ let error = vector(5)
 let iref = vector(5)
 save all @m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id]
 let shift = 0
-tran 50n 120u
+tran 50n 120u 0 200n
 let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
 if bad gt 0
   let shift = 98e-6
   alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
   alter vdd pwl = [ 0 $&supply 118e-6 $&supply 118.2e-6 1.62 138e-6 1.62 138.2e-6 1.71 158e-6 1.71 158.2e-6 1.80 178e-6 1.80 178.2e-6 1.89 198e-6 1.89 198.2e-6 1.98 218e-6 1.98 ]
-  tran 50n 218u uic
+  tran 50n 218u 0 200n uic
 end
 * DAC reference current, from the drain of its cascode
 let idac = abs(@m.xdut.xbias.xmrc.msky130_fd_pr__pfet_01v8_lvt[id])

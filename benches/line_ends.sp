@@ -39,7 +39,7 @@ Vside side_level 0 {side}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12
+option reltol=1e-5 rshunt=1e12 noopiter
 let supply = @vpar[dc]
 
 * The offset is a threshold shift of the input pair, +vos/2 on the INP units and -vos/2 on
@@ -124,13 +124,13 @@ let vrun = vector(5)
 let drive = vector(5)
 let error = vector(5)
 let shift = 0
-tran 50n 120u
+tran 50n 120u 0 200n
 let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
 if bad gt 0
   let shift = 98e-6
   alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
   alter vdd pwl = [ 0 $&supply 118e-6 $&supply 118.2e-6 1.62 138e-6 1.62 138.2e-6 1.71 158e-6 1.71 158.2e-6 1.80 178e-6 1.80 178.2e-6 1.89 198e-6 1.89 198.2e-6 1.98 218e-6 1.98 ]
-  tran 50n 218u uic
+  tran 50n 218u 0 200n uic
 end
 let i = 0
 foreach tend 40u 60u 80u 100u 120u
