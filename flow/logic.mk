@@ -58,3 +58,8 @@ test-logic: $(LOGIC_BUILD)/cal_sar_tb_rtl.vvp $(LOGIC_BUILD)/cal_sar_tb_netlist.
 test-logic-spice: logic
 	signoff sim -j 3 signoff/selfcal_ref.toml logic_cells --corner tt,ss_cold,ff_hot --samples 0 \
 	    --out $(LOGIC_BUILD)/logic_cells
+
+# The logic through the stock OpenROAD flow, under build/flow, with its figures
+.PHONY: flow
+flow:
+	bash benches/flow.sh $(CURDIR)/build/flow

@@ -45,5 +45,9 @@ check "cpu time figure" bash tests/cpu_time_check.sh
 # calibration logic in Icarus, RTL and netlist
 check "logic sequence" make --no-print-directory test-logic
 
+# the logic bench on a faulty stand-in, and the flow's figures from known reports
+check "logic bench counts" bash tests/logic_bench_check.sh
+check "flow figures" bash tests/flow_figures_check.sh
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
