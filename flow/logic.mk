@@ -59,7 +59,11 @@ test-logic-spice: logic
 	signoff sim -j 3 signoff/selfcal_ref.toml logic_cells --corner tt,ss_cold,ff_hot --samples 0 \
 	    --out $(LOGIC_BUILD)/logic_cells
 
-# The logic through the stock OpenROAD flow, under build/flow, with its figures
-.PHONY: flow
+# The logic's bench and reset test around the model, and the logic through the stock
+# OpenROAD flow under build/flow, each with its figures
+.PHONY: logic-bench flow
+logic-bench: logic
+	bash benches/logic.sh --work $(LOGIC_BUILD)/logic_bench
+
 flow:
 	bash benches/flow.sh $(CURDIR)/build/flow
