@@ -111,6 +111,7 @@ module logic_bench;
         int firings_before;
         int expected;
         int found;
+        int search;
         logic [5:0] code_at_cal;
         logic steady = 1'b1;
 
@@ -133,6 +134,7 @@ module logic_bench;
         end
 
         expected = ideal_code(temperature, vos);
+        search = model.search_code(temperature, vos);
         calibrations++;
         check($sformatf("CAL fell at clock %0d, expected %0d", cal_edge, CAL_FALL),
               cal_edge == CAL_FALL);
@@ -142,6 +144,10 @@ module logic_bench;
         found = int'(code);
         check($sformatf("code %0d, ideal %0d", code, expected),
               !$isunknown(code) && found - expected <= 1 && expected - found <= 1);
+
+        // The model's comparator is exact, so every decision must be the one it gives.
+        check($sformatf("code %0d, model's search %0d", code, search),
+              code === 6'(search));
         check($sformatf("%0d comparator firings", firings - firings_before),
               firings - firings_before == 6);
     endtask
