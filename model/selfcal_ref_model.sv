@@ -33,12 +33,15 @@ module selfcal_ref_model (
     real offset_gain    = 6.0;      // VREF per volt at the amplifier's input
     real step_nominal   = 0.45e-3;  // V at the input per code at t_nominal
     real step_slope     = 0.0;      // 1/K, relative
+    real step_curvature = 0.0;      // 1/K^2, relative
     real code_zero      = 32.0;     // code at which the trim adds nothing
     real held_error     = 0.0;      // relative VREF error while held from GH
 
     // parameter file
+    // Lines starting with # are comments; a blank line is skipped.
     initial begin : read_parameters
-        reg [8*256-1:0] file_name;
+        string file_name;
+        string line;
         reg [8*32-1:0] name;
         real value;
         integer file;
@@ -48,10 +51,11 @@ module selfcal_ref_model (
             $fatal(1, "selfcal_ref_model: no +model_parameters=FILE");
         file = $fopen(file_name, "r");
         if (file == 0) $fatal(1, "selfcal_ref_model: cannot open %0s", file_name);
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
+        while ($fgets(line, file) != 0) begin
+            count = $sscanf(line, "%s %f", name, value);
+            if (count <= 0 || line.substr(0, 0) == "#") continue;
             if (count == 2) set_parameter(name, value);
-            else if (count > 0) $fatal(1, "selfcal_ref_model: unreadable line in %0s", file_name);
+            else $fatal(1, "selfcal_ref_model: unreadable line in %0s: %0s", file_name, line);
         end
         $fclose(file);
     end
@@ -67,6 +71,7 @@ module selfcal_ref_model (
             "offset_gain":  offset_gain  = value;
             "step_nominal": step_nominal = value;
             "step_slope":   step_slope   = value;
+            "step_curvature": step_curvature = value;
             "code_zero":    code_zero    = value;
             "held_error":   held_error   = value;
             default: $fatal(1, "selfcal_ref_model: unknown parameter %0s", name);
@@ -85,7 +90,8 @@ module selfcal_ref_model (
     endfunction
 
     function automatic real trim_step(input real temp);
-        return step_nominal * (1.0 + step_slope * (temp - t_nominal));
+        return step_nominal * (1.0 + step_slope * (temp - t_nominal)
+                               + step_curvature * (temp - t_nominal) ** 2);
     endfunction
 
     // offset left at the amplifier's input; a larger code lowers OUT, so it adds
