@@ -14,7 +14,7 @@ CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
         res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings step \
-        check-blocks logic-compare code-compare clean
+        check-blocks logic-compare code-compare model-parameters review-drift clean
 
 # main job: everything that the benches simulate, then the whole-circuit power-up at tt
 all: netlists logic layout
@@ -125,6 +125,34 @@ code-compare: netlists logic layout
 	signoff sim -j 4 $(CONFIG) mismatch --corner tt --samples 30 --out build/code_compare/mismatch
 	tclsh benches/compare_runs.tcl -by sample -within 1 build/code_compare/mismatch/spec/mismatch \
 	    build/code_compare/startup/spec/startup trim_code vos_after_mv
+
+# Model parameters from the model bench at each corner, committed for the logic's bench
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_VERILOG = model/selfcal_ref_model.sv rtl/cal_sar.sv $(LOGIC_CELL_MODELS)
+
+model-parameters: netlists logic layout
+	signoff sim -j 2 $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model
+	@mkdir -p model/parameters
+	@for corner in $(MODEL_CORNERS); do \
+	    run=build/model/spec/model/$$corner; \
+	    grep -q '^err_mv = ' $$run/command.log && [ -s $$run/parameters.txt ] \
+	        || { echo "model-parameters: the model bench failed at $$corner, see $$run"; exit 1; }; \
+	    { echo "# make model-parameters wrote this from the model bench at $$corner"; \
+	      cat $$run/parameters.txt; } > model/parameters/$$corner.txt; \
+	done
+
+# Drift of 30 mismatch samples after their DC search, and of one part with -12 mV of input
+# offset, against the model's drift at each one's code (tt's parameters), about 70 CPU-minutes
+review-drift: netlists layout build/model/codes_tb.vvp
+	signoff sim -j 2 $(CONFIG) drift --corner tt --samples 30 --out build/review_drift/samples
+	signoff sim $(CONFIG) drift --corner tt --samples 0 --at vos=-0.012 --out build/review_drift/offset
+	vvp -n build/model/codes_tb.vvp +model_parameters=model/parameters/tt.txt > build/review_drift/codes.txt
+	python3 benches/model_drift_compare.py build/review_drift/codes.txt \
+	    build/review_drift/samples/spec/drift build/review_drift/offset/spec/drift
+
+build/model/codes_tb.vvp: model/selfcal_ref_model_codes_tb.sv $(MODEL_VERILOG)
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s selfcal_ref_model_codes_tb -o $@ $^
 
 # the amplifier's and the comparator's own benches, at tt
 check-blocks: netlists

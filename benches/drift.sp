@@ -25,6 +25,9 @@ VIPROBE iprobe_top iprobe 0
 XIPROBE iprobe 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=80
 
 Vpar supply_level 0 {vdd}
+* input offset of the part, as a threshold shift of the input pair; 0 for the locked rows
+.param vos=0
+Voffset offset_level 0 {vos}
 
 * The resistor model's behavioural body can give an operating point of gigavolts, so the
 * core's and its replica's nodes are started near their values.
@@ -35,6 +38,27 @@ Vpar supply_level 0 {vdd}
 set num_threads=1
 option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
+
+* The offset is +vos/2 on the INP units' threshold and -vos/2 on the INN units', added to
+* the kit's own delvto and read back, as in the line_ends bench.
+let offset = @voffset[dc]
+if abs(offset) gt 0
+  let shift = 0
+  foreach unit 1 2 3 4
+    let before = @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    let after = before + offset / 2
+    alter @m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+    let shift = shift + (@m.xdut.xamp.xmip{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+    let before = @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    let after = before - offset / 2
+    alter @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&after
+    let shift = shift - (@m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] - before) / 4
+  end
+  if abs(shift - offset) gt 1e-9
+    echo "drift: the input pair took $&shift V of offset, not the one asked for"
+    quit 1
+  end
+end
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point
 * of the resistor body (GH near 0 V, VREF near 1.7 V) is redone as a start-up from zero

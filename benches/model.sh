@@ -34,4 +34,5 @@ fi
 grep -E "^[a-z_]+ = " model_tb.log
 
 # CPU time of every process that this script ran
-times | awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.1f\n", 60 * (u[1] + s[1]) + u[2] + s[2] }'
+times > times.txt
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.1f\n", 60 * (u[1] + s[1]) + u[2] + s[2] }' times.txt

@@ -10,7 +10,7 @@ HIGH_CODE = 58
 LOW_CODE = 5
 OFFSET = 0.012
 GAIN_PROBE = 0.003
-FIT_TEMPS = (27, -40, 125)
+FIT_TEMPS = (27, -40, 60, 125)
 CHECKS = ((0, 0.0), (85, 0.0), (85, -OFFSET))
 
 text = []
@@ -23,9 +23,9 @@ def put(block):
 def set_code(word):
     put(f"""
 let m_word = {word}
-foreach b 5 4 3 2 1 0
-  let m_level = m_vnow * (floor(m_word / 2^$b) - 2 * floor(m_word / 2^($b + 1)))
-  alter vt$b dc = $&m_level
+foreach bit 5 4 3 2 1 0
+  let m_level = m_vnow * (floor(m_word / 2^$bit) - 2 * floor(m_word / 2^($bit + 1)))
+  alter vt$bit dc = $&m_level
 end""")
 
 
@@ -56,32 +56,53 @@ end""")
 
 def point(mode, tag):
     """One operating point at the code in m_word. A false point of the resistor body is redone
-    as a start-up from zero, as in the drift bench."""
-    cal = "m_vnow" if mode == "cal" else "0"
-    start = "[ 0 $&m_vnow 1 $&m_vnow ]" if mode == "cal" else "[ 0 $&m_vnow 100e-6 $&m_vnow 100.05e-6 0 ]"
-    stop, window = ("100u", "99u") if mode == "cal" else ("123u", "118u")
+    in run mode as a transient from the CAL solution, as the drift bench runs, and then, or in
+    CAL mode at once, as a start-up from zero. In run mode the loop must also hold OUT near GH
+    and the inputs within the trim range."""
+    sane = "(m_vref lt 0.5) + (m_vref gt 1.1) + (m_gh lt 0.3) + (m_gh gt 1.6)"
+    if mode == "run":
+        sane += " + (abs(m_og) gt 0.2) + (abs(m_res) gt 0.006)"
+
+    def transient(stop, window):
+        return f"""
+  let tran_res = v(xdut.ty) - v(xdut.tx)
+  let tran_og = v(out) - v(gh)
+  meas tran m_tv avg v(vref) from={window} to={stop}
+  meas tran m_tr avg tran_res from={window} to={stop}
+  meas tran m_to avg tran_og from={window} to={stop}
+  meas tran m_tg avg v(gh) from={window} to={stop}
+  let m_vref = m_tv
+  let m_res = m_tr
+  let m_og = m_to
+  let m_gh = m_tg
+  let m_bad = {sane}"""
+
     put(f"""
-let m_cal = {cal}
+let m_cal = {"m_vnow" if mode == "cal" else "0"}
 alter vcal dc = $&m_cal
 op
 let m_vref = v(vref)
 let m_res = v(xdut.ty) - v(xdut.tx)
 let m_og = v(out) - v(gh)
 let m_gh = v(gh)
-let m_bad = (m_vref lt 0.5) + (m_vref gt 1.1) + (m_gh lt 0.3) + (m_gh gt 1.6)
+let m_bad = {sane}""")
+    if mode == "run":
+        put(f"""
+if m_bad gt 0
+  let m_false = m_false + 1
+  alter vcal dc = $&m_vnow
+  alter vcal pwl = [ 0 $&m_vnow 2e-6 $&m_vnow 2.05e-6 0 ]
+  tran 50n 25u
+  {transient("25u", "20u")}
+end""")
+    start = "[ 0 $&m_vnow 1 $&m_vnow ]" if mode == "cal" else "[ 0 $&m_vnow 100e-6 $&m_vnow 100.05e-6 0 ]"
+    stop, window = ("100u", "99u") if mode == "cal" else ("123u", "118u")
+    put(f"""
 if m_bad gt 0
   let m_false = m_false + 1
   alter vcal pwl = {start}
   tran 50n {stop} uic
-  meas tran m_tv avg v(vref) from={window} to={stop}
-  meas tran m_tr avg v(xdut.ty,xdut.tx) from={window} to={stop}
-  meas tran m_to avg v(out,gh) from={window} to={stop}
-  meas tran m_tg avg v(gh) from={window} to={stop}
-  let m_vref = m_tv
-  let m_res = m_tr
-  let m_og = m_to
-  let m_gh = m_tg
-  let m_bad = (m_vref lt 0.5) + (m_vref gt 1.1) + (m_gh lt 0.3) + (m_gh gt 1.6)
+  {transient(stop, window)}
   if m_bad gt 0
     echo "model: no sane operating point, {tag} at code $&m_word"
     quit 1
@@ -91,58 +112,40 @@ echo "point {tag} {mode} $&m_temp $&m_vnow $&m_vos $&m_word $&m_vref $&m_res $&m
 """)
 
 
+def decide(word):
+    """CAL-mode decision at a code into m_kept: a trial is kept while OUT stays above GH."""
+    set_code(word)
+    point("cal", "decision")
+    put("let m_kept = m_og ge 0")
+
+
 def search(tag):
-    """The end of the search from the code in m_c: CAL-mode decisions at m_c and m_c + 1, moving
-    while they do not bracket. A trial is kept while OUT stays above GH, and on a monotonic DAC
-    the code with a kept trial below a dropped one is where the successive approximation ends."""
-    put("""
-let m_keep = 0 * vector(64) - 1
-let m_walk = 0
-let m_found = -1
-while m_walk lt 16
-  let m_next = m_c + 1
-  let m_ask = -1
-  if m_c lt 63
-    if m_keep[m_next] lt 0
-      let m_ask = m_next
-    end
-  end
-  if m_ask lt 0
-    if m_c gt 0
-      if m_keep[m_c] lt 0
-        let m_ask = m_c
-      end
-    end
-  end
-  if m_ask ge 0""")
-    set_code("m_ask")
-    point("cal", tag)
-    put("""
-    let m_keep[m_ask] = m_og ge 0
-  else
-    let m_move = 0
-    if m_c lt 63
-      if m_keep[m_next] eq 1
-        let m_move = 1
-      end
-    end
-    if m_c gt 0
-      if m_keep[m_c] eq 0
-        let m_move = -1
-      end
-    end
-    if m_move eq 0
-      let m_found = m_c
-      break
-    end
-    let m_c = m_c + m_move
-  end
-  let m_walk = m_walk + 1
-end
-if m_found lt 0
-  echo "model: the CAL-mode decisions did not settle on one code"
-  quit 1
-end""")
+    """The search's end at the offset and temperature set. When the codes m_c and m_c + 1
+    bracket the decision (kept below, dropped above), the successive approximation on a
+    monotonic DAC ends at m_c, so two points do; otherwise the six trials are run."""
+    put("let m_found = -1")
+    put("let m_high_dropped = 1")
+    put("if m_c lt 63")
+    decide("m_c + 1")
+    put("let m_high_dropped = 1 - m_kept")
+    put("end")
+    put("let m_low_kept = 1")
+    put("if m_c gt 0")
+    put("if m_high_dropped gt 0")
+    decide("m_c")
+    put("let m_low_kept = m_kept")
+    put("end")
+    put("end")
+    put("if m_high_dropped * m_low_kept gt 0")
+    put("let m_found = m_c")
+    put("else")
+    put("let m_sar = 0")
+    put("foreach b 5 4 3 2 1 0")
+    decide("m_sar + 2^$b")
+    put("let m_sar = m_sar + m_kept * 2^$b")
+    put("end")
+    put("let m_found = m_sar")
+    put("end")
     put(f'echo "search {tag} $&m_temp $&m_vnow $&m_vos $&m_found"')
 
 
@@ -170,6 +173,7 @@ Vpar supply_level 0 {vdd}
 
 .nodeset v(xdut.xcore.x)=0.68 v(xdut.xcore.y)=0.68 v(xdut.xcore.e2)=0.63 v(xdut.tx)=0.44 v(xdut.ty)=0.44 v(vref)=0.8
 .nodeset v(xdut.xbias.hx)=0.68 v(xdut.xbias.hy)=0.68 v(xdut.xbias.he2)=0.63
+.nodeset v(gh)={vdd - 0.85} v(xdut.g)={vdd - 0.85} v(xdut.iref)=0.45
 
 .control
 set num_threads=1
@@ -177,13 +181,12 @@ option reltol=1e-5 rshunt=1e12
 save vref out gh xdut.tx xdut.ty
 let m_supply = @vpar[dc]
 let m_vnow = m_supply
-let m_keep = vector(64)
 """)
 
 # Values kept from one analysis to the next must live in the constants plot, so each is made
 # before the first analysis.
 for name in ("false temp vos word level shift after cal vref res og gh bad high low res_high step zero "
-             "zero_nominal step_nominal c next ask move walk found").split():
+             "c found kept high_dropped low_kept sar").split():
     put(f"let m_{name} = 0")
 
 # Kit delvto of the input pair, so that each applied offset replaces the last one
@@ -193,57 +196,51 @@ foreach unit 1 2 3 4
   let m_base_n$unit = @m.xdut.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
 end""")
 
-# Fit temperatures: a part with -12 mV and one with +12 mV, each near the code that nulls it
+# Fit temperatures: a part with -12 mV near the code that nulls it. At the nominal temperature
+# also its gain probe, its supply ends, a part with +12 mV and the search with no offset.
 for temp in FIT_TEMPS:
     put(f"set temp = {temp}")
     put(f"let m_temp = {temp}")
-    put(f"let m_high = {HIGH_CODE}")
-    put(f"let m_low = {LOW_CODE}")
     set_offset(-OFFSET)
-    set_code("m_high")
+    set_code(HIGH_CODE)
     point("run", "high")
+    if temp != FIT_TEMPS[0]:
+        continue
     put("let m_res_high = m_res")
-    if temp == FIT_TEMPS[0]:
-        # offset gain: a few mV less offset at the same code
-        set_offset(-OFFSET + GAIN_PROBE)
-        set_code("m_high")
-        point("run", "gain")
-        # line: the same part at both supply ends
-        for supply in (1.62, 1.98):
-            if abs(supply - float(SUPPLY)) < 1e-6:
-                continue
-            put(f"let m_vnow = {supply}")
-            put(f"alter vdd dc = {supply}")
-            set_offset(-OFFSET)
-            set_code("m_high")
-            point("run", "line")
-        put("let m_vnow = m_supply")
-        put("alter vdd dc = $&m_supply")
+    set_offset(-OFFSET + GAIN_PROBE)
+    set_code(HIGH_CODE)
+    point("run", "gain")
+    for supply in (1.62, 1.98):
+        if abs(supply - float(SUPPLY)) < 1e-6:
+            continue
+        put(f"let m_vnow = {supply}")
+        put(f"alter vdd dc = {supply}")
+        set_offset(-OFFSET)
+        set_code(HIGH_CODE)
+        point("run", "line")
+    put("let m_vnow = m_supply")
+    put("alter vdd dc = $&m_supply")
     set_offset(OFFSET)
-    set_code("m_low")
+    set_code(LOW_CODE)
     point("run", "low")
     put(f"""
-let m_step = (m_res_high - m_res + {2 * OFFSET}) / (m_high - m_low)
+let m_step = (m_res_high - m_res + {2 * OFFSET}) / ({HIGH_CODE - LOW_CODE})
 if m_step le 0
   echo "model: the trim step is $&m_step V, the code does not act on the offset"
   quit 1
 end
-let m_zero = m_high - (m_res_high + {OFFSET}) / m_step""")
-    if temp == FIT_TEMPS[0]:
-        put("let m_zero_nominal = m_zero")
-        put("let m_step_nominal = m_step")
-        # the search end with no offset, from the code that the run-mode residual predicts
-        set_offset(0)
-        put("let m_c = ceil(m_zero) - 1")
-        clamp("m_c")
-        search("nominal")
+let m_zero = {HIGH_CODE} - (m_res_high + {OFFSET}) / m_step""")
+    set_offset(0)
+    put("let m_c = ceil(m_zero) - 1")
+    clamp("m_c")
+    search("nominal")
 
 # Check points, none of them a fit temperature: the search end, then VREF in run mode
 for temp, vos in CHECKS:
     put(f"set temp = {temp}")
     put(f"let m_temp = {temp}")
     set_offset(vos)
-    put(f"let m_c = ceil(m_zero_nominal - ({vos}) / m_step_nominal) - 1")
+    put(f"let m_c = ceil(m_zero - ({vos}) / m_step) - 1")
     clamp("m_c")
     search("check")
     set_code("m_found")

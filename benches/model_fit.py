@@ -11,7 +11,8 @@ import sys
 
 KELVIN = 273.15
 T_NOMINAL = 27.0
-FIT_TEMPS = (-40.0, 27.0, 125.0)
+FIT_TEMPS = (-40.0, 27.0, 60.0, 125.0)
+CORE_TEMPS = (-40.0, 27.0, 125.0)
 OFFSET = 0.012
 GAIN_PROBE = 0.003
 LINE_SUPPLIES = (1.62, 1.98)
@@ -26,7 +27,7 @@ def read_points(path):
     with open(path) as lines:
         for line in lines:
             words = line.split()
-            if not words:
+            if not words or words[0].startswith("#"):
                 continue
             try:
                 if words[0] == "point" and len(words) == 11:
@@ -60,19 +61,22 @@ def tln(temp, t0):
     return t * math.log(t / t0) - (t - t0)
 
 
-def solve3(rows, values):
-    """Cramer's rule on three equations."""
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
-                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    whole = det(rows)
-    if abs(whole) < 1e-30:
-        raise FitError("the fit temperatures give a singular system")
-    result = []
-    for column in range(3):
-        swapped = [row[:column] + [values[i]] + row[column + 1:] for i, row in enumerate(rows)]
-        result.append(det(swapped) / whole)
+def solve(rows, values):
+    """Gaussian elimination with partial pivoting on a small square system."""
+    size = len(rows)
+    matrix = [list(map(float, row)) + [float(value)] for row, value in zip(rows, values)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(matrix[r][column]))
+        if abs(matrix[pivot][column]) < 1e-30:
+            raise FitError("the fit temperatures give a singular system")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            for k in range(column, size + 1):
+                matrix[row][k] -= factor * matrix[column][k]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (matrix[row][size] - sum(matrix[row][k] * result[k] for k in range(row + 1, size))) / matrix[row][row]
     return result
 
 
@@ -93,30 +97,34 @@ def fit(points, searches, supply):
     def core(point):
         return point["vref"] - gain * point["res"] / scale
 
-    steps, zeros, cores = {}, {}, {}
+    # code_zero and the step at the nominal temperature from the parts with -12 and +12 mV
+    high = one(points, tag="high", temp=T_NOMINAL, vdd=supply)
+    low = one(points, tag="low", temp=T_NOMINAL, vdd=supply)
+    if high["code"] == low["code"]:
+        raise FitError("the high and low points share a code")
+    step = ((high["res"] - low["res"]) / scale + 2 * OFFSET) / (high["code"] - low["code"])
+    if step <= 0:
+        raise FitError(f"the trim step is {step:g} V")
+    code_zero = high["code"] - (high["res"] / scale + OFFSET) / step
+
+    # at each fit temperature the -12 mV part gives the step over its distance from code_zero
+    steps, cores = {}, {}
     for temp in FIT_TEMPS:
         high = one(points, tag="high", temp=temp, vdd=supply)
-        low = one(points, tag="low", temp=temp, vdd=supply)
-        if high["code"] == low["code"]:
-            raise FitError(f"the high and low points share a code at {temp} C")
-        steps[temp] = ((high["res"] - low["res"]) / scale + 2 * OFFSET) / (high["code"] - low["code"])
-        if steps[temp] <= 0:
-            raise FitError(f"the trim step at {temp} C is {steps[temp]:g} V")
-        zeros[temp] = high["code"] - (high["res"] / scale + OFFSET) / steps[temp]
-        cores[temp] = (core(high) + core(low)) / 2
+        steps[temp] = (high["res"] / scale + OFFSET) / (high["code"] - code_zero)
+        cores[temp] = core(high)
 
-    rows = [[1.0, t - T_NOMINAL, tln(t, T_NOMINAL)] for t in FIT_TEMPS]
-    vref_nominal, slope, curvature = solve3(rows, [cores[t] for t in FIT_TEMPS])
+    rows = [[1.0, t - T_NOMINAL, tln(t, T_NOMINAL)] for t in CORE_TEMPS]
+    vref_nominal, slope, curvature = solve(rows, [cores[t] for t in CORE_TEMPS])
 
-    # step: a parabola through the three temperatures
-    step_nominal, tilt, bend = solve3([[1.0, t - T_NOMINAL, (t - T_NOMINAL) ** 2] for t in FIT_TEMPS],
-                                      [steps[t] for t in FIT_TEMPS])
+    step_nominal, tilt, bend, twist = solve([[(t - T_NOMINAL) ** n for n in range(4)] for t in FIT_TEMPS],
+                                            [steps[t] for t in FIT_TEMPS])
     step_slope = tilt / step_nominal
     step_curvature = bend / step_nominal
+    step_cubic = twist / step_nominal
 
-    # code_zero from the run-mode residual, held inside the interval that the CAL-mode search
-    # with no offset allows: trials below code_zero are kept
-    code_zero = zeros[T_NOMINAL]
+    # code_zero held inside the interval that the CAL-mode search with no offset allows:
+    # trials below code_zero are kept
     found = [s for s in searches if s["tag"] == "nominal"]
     if len(found) != 1:
         raise FitError("expected one search with no offset at the nominal temperature")
@@ -129,17 +137,16 @@ def fit(points, searches, supply):
                    else one(points, tag="high", temp=T_NOMINAL, vdd=v) for v in LINE_SUPPLIES]
     line = (core(line_points[1]) - core(line_points[0])) / (LINE_SUPPLIES[1] - LINE_SUPPLIES[0])
 
-    held = [p for p in points if p["mode"] == "cal" and p["tag"] == "nominal"]
+    held = [p for p in points if p["mode"] == "cal" and abs(p["temp"] - T_NOMINAL) < 1e-6]
     if not held:
         raise FitError("no CAL-mode point at the nominal temperature")
     held_error = held[0]["vref"] / cores[T_NOMINAL] - 1
 
     parameters = dict(t_nominal=T_NOMINAL, vdd_nominal=supply, vref_nominal=vref_nominal, slope=slope,
                       curvature=curvature, line=line, offset_gain=gain, step_nominal=step_nominal,
-                      step_slope=step_slope, step_curvature=step_curvature, code_zero=code_zero, held_error=held_error)
+                      step_slope=step_slope, step_curvature=step_curvature, step_cubic=step_cubic, code_zero=code_zero, held_error=held_error)
     figures = dict(input_scale=scale, code_zero_moved=moved, searched_code=searched,
                    **{f"step_uv_{t:g}".replace("-", "m"): 1e6 * s for t, s in steps.items()},
-                   **{f"code_zero_{t:g}".replace("-", "m"): z for t, z in zeros.items()},
                    **{f"core_mv_{t:g}".replace("-", "m"): 1e3 * c for t, c in cores.items()})
     return parameters, figures
 

@@ -34,6 +34,7 @@ module selfcal_ref_model (
     real step_nominal   = 0.45e-3;  // V at the input per code at t_nominal
     real step_slope     = 0.0;      // 1/K, relative
     real step_curvature = 0.0;      // 1/K^2, relative
+    real step_cubic     = 0.0;      // 1/K^3, relative
     real code_zero      = 32.0;     // code at which the trim adds nothing
     real held_error     = 0.0;      // relative VREF error while held from GH
 
@@ -72,6 +73,7 @@ module selfcal_ref_model (
             "step_nominal": step_nominal = value;
             "step_slope":   step_slope   = value;
             "step_curvature": step_curvature = value;
+            "step_cubic":   step_cubic   = value;
             "code_zero":    code_zero    = value;
             "held_error":   held_error   = value;
             default: $fatal(1, "selfcal_ref_model: unknown parameter %0s", name);
@@ -90,8 +92,8 @@ module selfcal_ref_model (
     endfunction
 
     function automatic real trim_step(input real temp);
-        return step_nominal * (1.0 + step_slope * (temp - t_nominal)
-                               + step_curvature * (temp - t_nominal) ** 2);
+        real dt = temp - t_nominal;
+        return step_nominal * (1.0 + step_slope * dt + step_curvature * dt ** 2 + step_cubic * dt ** 3);
     endfunction
 
     // offset left at the amplifier's input; a larger code lowers OUT, so it adds

@@ -42,6 +42,9 @@ check "run comparison" bash tests/compare_runs_check.sh
 # the CPU-time figure that every whole-circuit run prints
 check "cpu time figure" bash tests/cpu_time_check.sh
 
+# the model bench's fit, comparison and drift figures on fixed points
+check "model fit and comparison" bash tests/model_check.sh
+
 # calibration logic in Icarus, RTL and netlist
 check "logic sequence" make --no-print-directory test-logic
 

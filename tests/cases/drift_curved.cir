@@ -2,8 +2,8 @@
 * expect trim_code 0 0
 * expect box_ppm 54.794 0.5
 * expect vref_max_v 0.799975 0.001
-.param vdd=1.8
-* from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
+.param vdd=1.8 vos=0
+* from_bench Vpar Voffset VCAL VT5 VT4 VT3 VT2 VT1 VT0
 * branch probe: its unit as a plain 28.26 kOhm, carrying half the branch
 * from_bench BIPROBE VIPROBE
 RIPROBE iprobe 0 28.26k

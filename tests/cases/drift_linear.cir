@@ -3,8 +3,8 @@
 * expect box_ppm 24.990 0.5
 * expect vref_min_v 0.79866 0.01
 * expect cal_ibranch_ua 4.3552 0.1
-.param vdd=1.8
-* from_bench Vpar VCAL VT5 VT4 VT3 VT2 VT1 VT0
+.param vdd=1.8 vos=0
+* from_bench Vpar Voffset VCAL VT5 VT4 VT3 VT2 VT1 VT0
 * branch probe: its unit as a plain 28.26 kOhm, carrying half the branch
 * from_bench BIPROBE VIPROBE
 RIPROBE iprobe 0 28.26k
