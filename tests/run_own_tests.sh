@@ -42,8 +42,15 @@ check "run comparison" bash tests/compare_runs_check.sh
 # the CPU-time figure that every whole-circuit run prints
 check "cpu time figure" bash tests/cpu_time_check.sh
 
+# the model bench's fit, comparison and drift figures on fixed points
+check "model fit and comparison" bash tests/model_check.sh
+
 # calibration logic in Icarus, RTL and netlist
 check "logic sequence" make --no-print-directory test-logic
+
+# the logic bench on a faulty stand-in, and the flow's figures from known reports
+check "logic bench counts" bash tests/logic_bench_check.sh
+check "flow figures" bash tests/flow_figures_check.sh
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
