@@ -133,3 +133,93 @@ check-blocks: netlists
 
 clean:
 	rm -rf build
+
+# Datasheet plots into doc/, each from its own bench's runs under build/plots (about 45
+# CPU-minutes, most of it the 30 mismatch samples). matplotlib goes into a virtual
+# environment there. A missed row does not stop a plot, because the plot script checks the
+# figures it reads.
+PLOTS := build/plots
+PLOTS_PYTHON := $(PLOTS)/venv/bin/python
+PLOT_SCRIPT := doc/plots/plots.py
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_PNGS := doc/vref_temperature.png doc/vref_mismatch.png doc/power_up.png doc/psr.png \
+             doc/dac_transfer.png
+
+.PHONY: plots
+plots: $(PLOT_PNGS)
+
+$(PLOTS_PYTHON): doc/plots/requirements.txt
+	rm -rf $(PLOTS)/venv
+	python3 -m venv $(PLOTS)/venv
+	$(PLOTS)/venv/bin/pip install --quiet -r $<
+
+# bench runs
+$(PLOTS)/drift_%.done: benches/drift.sp | netlists logic layout
+	signoff sim $(CONFIG) drift --corner $* --out $(PLOTS)/drift_$* > $(PLOTS)/drift_$*.log 2>&1 \
+	    || echo "plots: drift at $* has a row not met, see $(PLOTS)/drift_$*.log"
+	touch $@
+
+$(PLOTS)/mismatch.done: benches/mismatch.sp | netlists logic layout
+	signoff sim -j 2 $(CONFIG) mismatch --corner tt --samples 30 --out $(PLOTS)/mismatch \
+	    > $(PLOTS)/mismatch.log 2>&1 || echo "plots: mismatch has a row not met, see $(PLOTS)/mismatch.log"
+	touch $@
+
+$(PLOTS)/startup_tt.done: benches/startup.sp | netlists logic layout
+	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --at vos=0 --samples 0 \
+	    --out $(PLOTS)/startup_tt > $(PLOTS)/startup_tt.log 2>&1 \
+	    || echo "plots: startup has a row not met, see $(PLOTS)/startup_tt.log"
+	touch $@
+
+$(PLOTS)/psr_tt.done: benches/psr.sp | netlists logic layout
+	signoff sim $(CONFIG) psr --corner tt --at vdd=1.62 --at side=0 --out $(PLOTS)/psr_tt \
+	    > $(PLOTS)/psr_tt.log 2>&1 || echo "plots: psr has a row not met, see $(PLOTS)/psr_tt.log"
+	touch $@
+
+$(PLOTS)/dac_tt.done: benches/dac.sp | netlists logic layout
+	signoff sim $(CONFIG) dac --corner tt --samples 0 --at supply_ends=0 --at temp=27 \
+	    --out $(PLOTS)/dac_tt > $(PLOTS)/dac_tt.log 2>&1 \
+	    || echo "plots: dac has a row not met, see $(PLOTS)/dac_tt.log"
+	touch $@
+
+# The model runs in Icarus at the code and supply of the transistors' drift run.
+$(PLOTS)/model_%.txt: $(PLOTS)/drift_%.done model/parameters/%.txt model/selfcal_ref_model.sv \
+                      doc/plots/model_vref_tb.sv rtl/cal_sar.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s model_vref_tb -o $(PLOTS)/model_vref_tb \
+	    doc/plots/model_vref_tb.sv model/selfcal_ref_model.sv rtl/cal_sar.sv $(LOGIC_CELL_MODELS)
+	run=$(PLOTS)/drift_$*/spec/drift/$*; \
+	code=$$(sed -n 's/^trim_code = //p' $$run/run.log); \
+	vdd=$$(sed -n 's/^\.param vdd=//p' $$run/run.sp); \
+	vvp -n $(PLOTS)/model_vref_tb +model_parameters=model/parameters/$*.txt +vdd=$$vdd \
+	    +code=$$code > $@
+
+# Each run folder is found by its bench's name, and there must be exactly one.
+one_run = $$(set -- $(PLOTS)/$(1)/spec/$(2)/*/; [ $$\# -eq 1 ] && [ -d "$$1" ] \
+    || { echo "plots: not exactly one run in $(PLOTS)/$(1)" >&2; exit 1; }; echo $$1)
+
+doc/vref_temperature.png: $(PLOT_CORNERS:%=$(PLOTS)/drift_%.done) $(PLOT_CORNERS:%=$(PLOTS)/model_%.txt) \
+                          $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) $(PLOT_SCRIPT) drift --corners $(PLOT_CORNERS) \
+	    --drift $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/drift_$(corner)/spec/drift/$(corner)/run.log) \
+	    --model $(PLOT_CORNERS:%=$(PLOTS)/model_%.txt) --out $@
+
+doc/vref_mismatch.png: $(PLOTS)/mismatch.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) $(PLOT_SCRIPT) mismatch --samples 30 \
+	    --runs $$(seq -f '$(PLOTS)/mismatch/spec/mismatch/tt_sample_%g/run.log' 1 30) --out $@
+
+doc/power_up.png: $(PLOTS)/startup_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+	run=$(call one_run,startup_tt,startup); \
+	$(PLOTS_PYTHON) $(PLOT_SCRIPT) power_up --wave $$run/startup_wave.txt --run-log $$run/run.log \
+	    --release 51e-6 --out $@
+
+doc/psr.png: $(PLOTS)/psr_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+	run=$(call one_run,psr_tt,psr); \
+	$(PLOTS_PYTHON) $(PLOT_SCRIPT) psr --sweep $$run/psr_ac.txt --run-log $$run/run.log --out $@
+
+doc/dac_transfer.png: $(PLOTS)/dac_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+	run=$(call one_run,dac_tt,dac); \
+	$(PLOTS_PYTHON) $(PLOT_SCRIPT) dac --run-log $$run/run.log --out $@
+
+# VREF noise at tt, with the resistor bodies' thermal noise that ngspice leaves out
+.PHONY: noise
+noise: netlists logic layout
+	bash benches/noise_resistors.sh

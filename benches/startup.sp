@@ -77,7 +77,7 @@ else
   let vos_in_mv = 0
 end
 
-save v(vref) v(vref_dev) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(xdut.xref.tx) v(xdut.xref.ty) v(xdut.cal)
+save v(vdd) v(vref) v(vref_dev) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsup) v(xdut.xref.tx) v(xdut.xref.ty) v(xdut.cal)
 * ngspice drops trtol to 1 for a circuit with XSPICE devices, which cost a third more CPU here
 * for the same result; the analog part keeps the default of 7.
 set xtrtol=7
@@ -138,6 +138,28 @@ echo "idd_ua = $&idd_ua"
 echo "vref_held_min_v = $&held_min"
 echo "vref_held_max_v = $&held_max"
 echo "vref_held_pct = $&vref_held_pct"
+
+* waveforms for the datasheet's power-up plot, on a 0.5 us grid, into the run folder
+linearize v(vdd) v(vref) v(xdut.cal) v(done)
+let points = floor(length(time) / 5)
+let wave_time = vector(points)
+let wave_vdd = vector(points)
+let wave_vref = vector(points)
+let wave_cal = vector(points)
+let wave_done = vector(points)
+let k = 0
+while k lt points
+  let wave_time[k] = time[5 * k]
+  let wave_vdd[k] = v(vdd)[5 * k]
+  let wave_vref[k] = v(vref)[5 * k]
+  let wave_cal[k] = v(xdut.cal)[5 * k]
+  let wave_done[k] = v(done)[5 * k]
+  let k = k + 1
+end
+setscale wave_time
+set wr_singlescale
+set wr_vecnames
+wrdata $inputdir/startup_wave.txt wave_vdd wave_vref wave_cal wave_done
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end
