@@ -156,29 +156,29 @@ $(PLOTS_PYTHON): doc/plots/requirements.txt
 # bench runs
 $(PLOTS)/drift_%.done: benches/drift.sp | netlists logic layout
 	signoff sim $(CONFIG) drift --corner $* --out $(PLOTS)/drift_$* > $(PLOTS)/drift_$*.log 2>&1 \
-	    || echo "plots: drift at $* has a row not met, see $(PLOTS)/drift_$*.log"
+	    || echo "plots: drift at $* has a row not met or not measured, see $(PLOTS)/drift_$*.log"
 	touch $@
 
 $(PLOTS)/mismatch.done: benches/mismatch.sp | netlists logic layout
 	signoff sim -j 2 $(CONFIG) mismatch --corner tt --samples 30 --out $(PLOTS)/mismatch \
-	    > $(PLOTS)/mismatch.log 2>&1 || echo "plots: mismatch has a row not met, see $(PLOTS)/mismatch.log"
+	    > $(PLOTS)/mismatch.log 2>&1 || echo "plots: mismatch has a row not met or not measured, see $(PLOTS)/mismatch.log"
 	touch $@
 
 $(PLOTS)/startup_tt.done: benches/startup.sp | netlists logic layout
 	signoff sim $(CONFIG) startup --corner tt --at tramp=5e-05 --at vos=0 --samples 0 \
 	    --out $(PLOTS)/startup_tt > $(PLOTS)/startup_tt.log 2>&1 \
-	    || echo "plots: startup has a row not met, see $(PLOTS)/startup_tt.log"
+	    || echo "plots: startup has a row not met or not measured, see $(PLOTS)/startup_tt.log"
 	touch $@
 
 $(PLOTS)/psr_tt.done: benches/psr.sp | netlists logic layout
 	signoff sim $(CONFIG) psr --corner tt --at vdd=1.62 --at side=0 --out $(PLOTS)/psr_tt \
-	    > $(PLOTS)/psr_tt.log 2>&1 || echo "plots: psr has a row not met, see $(PLOTS)/psr_tt.log"
+	    > $(PLOTS)/psr_tt.log 2>&1 || echo "plots: psr has a row not met or not measured, see $(PLOTS)/psr_tt.log"
 	touch $@
 
 $(PLOTS)/dac_tt.done: benches/dac.sp | netlists logic layout
 	signoff sim $(CONFIG) dac --corner tt --samples 0 --at supply_ends=0 --at temp=27 \
 	    --out $(PLOTS)/dac_tt > $(PLOTS)/dac_tt.log 2>&1 \
-	    || echo "plots: dac has a row not met, see $(PLOTS)/dac_tt.log"
+	    || echo "plots: dac has a row not met or not measured, see $(PLOTS)/dac_tt.log"
 	touch $@
 
 # The model runs in Icarus at the code and supply of the transistors' drift run.

@@ -163,18 +163,21 @@ echo "gain_db = $&gain_db"
 echo "psr_db = $&psr_db"
 
 * Supply rejection against frequency for the datasheet, in run mode at the code found, into
-* the run folder. The file is written only from a sane operating point.
-alter vcal dc = 0
-alter vdd acmag = 1
-op
-let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
-if bad eq 0
-  ac dec 10 1 10meg
-  let psr_ac_db = -db(v(vref) / v(vdd))
-  set wr_vecnames
-  wrdata $inputdir/psr_ac.txt psr_ac_db
-else
-  echo "psr: false run-mode operating point, no AC sweep written"
+* the run folder. Only the nominal part gets it, which costs about 5 CPU-s a run, and the file
+* is written only from a sane operating point.
+if side eq 0
+  alter vcal dc = 0
+  alter vdd acmag = 1
+  op
+  let bad = (v(vref) lt 0.5) + (v(vref) gt 1.1) + (v(gh) lt 0.3) + (v(gh) gt 1.6)
+  if bad eq 0
+    ac dec 10 1 10meg
+    let psr_ac_db = -db(v(vref) / v(vdd))
+    set wr_vecnames
+    wrdata $inputdir/psr_ac.txt psr_ac_db
+  else
+    echo "psr: false run-mode operating point, no AC sweep written"
+  end
 end
 .endc
 .end

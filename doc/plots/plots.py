@@ -132,6 +132,8 @@ def plot_mismatch(args):
 
     figure_handle, axes = new_figure()
     samples = range(1, len(after) + 1)
+    for sample, low, high in zip(samples, before, after):
+        axes.plot([sample, sample], [low, high], color="0.8", linewidth=0.8)
     axes.plot(samples, before, "s", color="0.55",
               label=f"before calibration (code 32), sigma {sigma(before):.2f} mV")
     axes.plot(samples, after, "o", color="tab:blue",
