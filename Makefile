@@ -168,6 +168,7 @@ clean:
 # figures it reads.
 PLOTS := build/plots
 PLOTS_PYTHON := $(PLOTS)/venv/bin/python
+PLOTS_VENV := $(PLOTS)/venv.done
 PLOT_SCRIPT := doc/plots/plots.py
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_PNGS := doc/vref_temperature.png doc/vref_mismatch.png doc/power_up.png doc/psr.png \
@@ -176,10 +177,11 @@ PLOT_PNGS := doc/vref_temperature.png doc/vref_mismatch.png doc/power_up.png doc
 .PHONY: plots
 plots: $(PLOT_PNGS)
 
-$(PLOTS_PYTHON): doc/plots/requirements.txt
+$(PLOTS_VENV): doc/plots/requirements.txt
 	rm -rf $(PLOTS)/venv
 	python3 -m venv $(PLOTS)/venv
 	$(PLOTS)/venv/bin/pip install --quiet -r $<
+	touch $@
 
 # bench runs
 $(PLOTS)/drift_%.done: benches/drift.sp | netlists logic layout
@@ -210,10 +212,11 @@ $(PLOTS)/dac_tt.done: benches/dac.sp | netlists logic layout
 	touch $@
 
 # The model runs in Icarus at the code and supply of the transistors' drift run.
-$(PLOTS)/model_%.txt: $(PLOTS)/drift_%.done model/parameters/%.txt model/selfcal_ref_model.sv \
-                      doc/plots/model_vref_tb.sv rtl/cal_sar.sv
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s model_vref_tb -o $(PLOTS)/model_vref_tb \
-	    doc/plots/model_vref_tb.sv model/selfcal_ref_model.sv rtl/cal_sar.sv $(LOGIC_CELL_MODELS)
+$(PLOTS)/model_vref_tb: doc/plots/model_vref_tb.sv model/selfcal_ref_model.sv rtl/cal_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s model_vref_tb -o $@ $^ $(LOGIC_CELL_MODELS)
+
+$(PLOTS)/model_%.txt: $(PLOTS)/drift_%.done model/parameters/%.txt $(PLOTS)/model_vref_tb
 	run=$(PLOTS)/drift_$*/spec/drift/$*; \
 	code=$$(sed -n 's/^trim_code = //p' $$run/run.log); \
 	vdd=$$(sed -n 's/^\.param vdd=//p' $$run/run.sp); \
@@ -225,25 +228,25 @@ one_run = $$(set -- $(PLOTS)/$(1)/spec/$(2)/*/; [ $$\# -eq 1 ] && [ -d "$$1" ] \
     || { echo "plots: not exactly one run in $(PLOTS)/$(1)" >&2; exit 1; }; echo $$1)
 
 doc/vref_temperature.png: $(PLOT_CORNERS:%=$(PLOTS)/drift_%.done) $(PLOT_CORNERS:%=$(PLOTS)/model_%.txt) \
-                          $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+                          $(PLOT_SCRIPT) $(PLOTS_VENV)
 	$(PLOTS_PYTHON) $(PLOT_SCRIPT) drift --corners $(PLOT_CORNERS) \
 	    --drift $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/drift_$(corner)/spec/drift/$(corner)/run.log) \
 	    --model $(PLOT_CORNERS:%=$(PLOTS)/model_%.txt) --out $@
 
-doc/vref_mismatch.png: $(PLOTS)/mismatch.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+doc/vref_mismatch.png: $(PLOTS)/mismatch.done $(PLOT_SCRIPT) $(PLOTS_VENV)
 	$(PLOTS_PYTHON) $(PLOT_SCRIPT) mismatch --samples 30 \
 	    --runs $$(seq -f '$(PLOTS)/mismatch/spec/mismatch/tt_sample_%g/run.log' 1 30) --out $@
 
-doc/power_up.png: $(PLOTS)/startup_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+doc/power_up.png: $(PLOTS)/startup_tt.done $(PLOT_SCRIPT) $(PLOTS_VENV)
 	run=$(call one_run,startup_tt,startup); \
 	$(PLOTS_PYTHON) $(PLOT_SCRIPT) power_up --wave $$run/startup_wave.txt --run-log $$run/run.log \
 	    --release 51e-6 --out $@
 
-doc/psr.png: $(PLOTS)/psr_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+doc/psr.png: $(PLOTS)/psr_tt.done $(PLOT_SCRIPT) $(PLOTS_VENV)
 	run=$(call one_run,psr_tt,psr); \
 	$(PLOTS_PYTHON) $(PLOT_SCRIPT) psr --sweep $$run/psr_ac.txt --run-log $$run/run.log --out $@
 
-doc/dac_transfer.png: $(PLOTS)/dac_tt.done $(PLOT_SCRIPT) $(PLOTS_PYTHON)
+doc/dac_transfer.png: $(PLOTS)/dac_tt.done $(PLOT_SCRIPT) $(PLOTS_VENV)
 	run=$(call one_run,dac_tt,dac); \
 	$(PLOTS_PYTHON) $(PLOT_SCRIPT) dac --run-log $$run/run.log --out $@
 

@@ -1,12 +1,14 @@
 """Datasheet plots of selfcal_ref from the benches' own run folders (make plots)."""
 
 import argparse
+import io
 import math
 import re
 import sys
 from pathlib import Path
 
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -67,10 +69,14 @@ def new_figure():
     return figure_handle, axes
 
 
+# Line plots need few colours, so a 64-colour palette keeps each file near 10 to 20 kB.
 def save(figure_handle, out):
     figure_handle.tight_layout()
-    figure_handle.savefig(out, dpi=100)
+    buffer = io.BytesIO()
+    figure_handle.savefig(buffer, format="png", dpi=100)
     plt.close(figure_handle)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
 # drift bench: trim_code and the twelve run-mode values of 'print vrun'
