@@ -39,12 +39,12 @@ estimated wire loads.
 GH, the gate that holds the core during calibration, comes from a replica of the core
 balanced by its own small amplifier, so the held core runs within about 2 % of its run
 current at every corner, and IREF, the DAC's reference, is a cascoded copy of it that
-moves less than 0.3 % over the supply range. A Banba core with its pnps off is two plain
+moves about 0.1 % over the supply range (row `iref_line`). A Banba core with its pnps off is two plain
 resistors in which no amplifier sees an error, so both start-ups sense the pnps' own
 conduction: the replica's compares its Q1 with a reference pnp fed from the beta
 multiplier, and `core_startup` senses VREF - TX, which is R3 times the core's Q1 current.
 The beta multiplier and the amplifier's bias are cascoded, so the trim's weight at the
-amplifier input moves less than 0.3 % over the supply. Every resistor is built from one
+amplifier input moves 0.33 to 0.42 % over the supply (row `dac_range_supply`, CI run 8). Every resistor is built from one
 res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
 
 ## Ports
@@ -63,7 +63,7 @@ for the bias with the trim code at mid-scale, and then decides the six trim bits
 first, three clocks a bit. CAL falls 45 to 46 clocks after the release, and DONE rises 16
 clocks later, so a user can start conversions on DONE. The 26 clocks cover the bias's
 settling: the DAC's reference comes within 1 % of its DC value 11 to 27 us after a 1 us
-supply ramp (slowest at ff_hot, 125 C), so the first decision falls about 5 us after it,
+supply ramp (slowest at ff_hot, 125 C), so the first decision falls about 4 us after it,
 and the held gate GH within 1 % after about 5 us (rows `bias_startup` and `bias_replica`,
 `doc/design_notes.rst`),
 and the 16 clocks the loop's (VREF within 0.1 % of its final value 2.8 to 4.2 us after
