@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/selfcal_ref.toml
 
 .PHONY: all netlists schematics test own-tests signoff op-from-zero supply-dip \
-        res-unit sensitivity mismatch-devices dac-samples resistor-tc mismatch-budget crossings step \
+        res-unit sensitivity mismatch-devices mismatch-ss-cold dac-samples resistor-tc mismatch-budget crossings step \
         check-blocks logic-compare code-compare model-parameters review-drift clean
 
 # main job: everything that the benches simulate, then the whole-circuit power-up at tt
@@ -72,6 +72,10 @@ sensitivity: netlists
 
 mismatch-devices:
 	signoff sim $(CONFIG) mismatch_devices --corner tt --samples 30
+
+# VREF sigma after the DC search on 30 mismatch samples at ss_cold, about 20 CPU-minutes
+mismatch-ss-cold: netlists layout
+	signoff sim -j 2 $(CONFIG) mismatch --corner ss_cold --samples 30 --out build/mismatch_ss_cold
 
 # DAC steps and range on 30 mismatch samples, about 3 CPU-hours
 dac-samples: netlists

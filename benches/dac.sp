@@ -39,7 +39,7 @@ Vends ends_level 0 {supply_ends}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12 noopiter
+option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * codes 0 to 63 in turn, 6 us each from 60 us; CAL falls at 2 us, and at ff_hot the loop

@@ -36,7 +36,7 @@ Voffset offset_level 0 {vos}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12 noopiter
+option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * The offset is +vos/2 on the INP units' threshold and -vos/2 on the INN units', added to

@@ -34,7 +34,7 @@ Vpar supply_level 0 {vdd}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12 noopiter
+option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH. A false operating point

@@ -39,7 +39,7 @@ Vside side_level 0 {side}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12 noopiter
+option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * The offset is a threshold shift of the input pair, +vos/2 on the INP units and -vos/2 on

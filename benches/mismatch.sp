@@ -34,7 +34,7 @@ Vpar supply_level 0 {vdd}
 
 .control
 set num_threads=1
-option reltol=1e-5 rshunt=1e12 noopiter
+option reltol=1e-5 rshunt=1e12
 let supply = @vpar[dc]
 
 * trim search in CAL mode: keep a bit while OUT stays above GH.
@@ -89,7 +89,7 @@ foreach word $&code 32
     alter vt$b pwl = [ 0 $&level 1 $&level ]
   end
   alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
-  tran 50n 25u
+  tran 50n 25u 0 250n
   let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
   if bad gt 0
     let false_ops = false_ops + 1
