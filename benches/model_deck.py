@@ -56,9 +56,9 @@ end""")
 
 def point(mode, tag):
     """One operating point at the code in m_word. A false point of the resistor body is redone
-    in run mode as a transient from the CAL solution, as the drift bench runs, and then, or in
-    CAL mode at once, as a start-up from zero. In run mode the loop must also hold OUT near GH
-    and the inputs within the trim range."""
+    as a short transient from the other mode's solution (run mode from CAL, as the drift bench
+    runs, and CAL from run mode), and then as a start-up from zero. In run mode the loop must
+    also hold OUT near GH and the inputs within the trim range."""
     sane = "(m_vref lt 0.5) + (m_vref gt 1.1) + (m_gh lt 0.3) + (m_gh gt 1.6)"
     if mode == "run":
         sane += " + (abs(m_og) gt 0.2) + (abs(m_res) gt 0.006)"
@@ -94,6 +94,15 @@ if m_bad gt 0
   alter vcal pwl = [ 0 $&m_vnow 2e-6 $&m_vnow 2.05e-6 0 ]
   tran 50n 25u
   {transient("25u", "20u")}
+end""")
+    else:
+        put(f"""
+if m_bad gt 0
+  let m_false = m_false + 1
+  alter vcal dc = 0
+  alter vcal pwl = [ 0 0 1e-6 0 1.05e-6 $&m_vnow ]
+  tran 50n 20u
+  {transient("20u", "18u")}
 end""")
     start = "[ 0 $&m_vnow 1 $&m_vnow ]" if mode == "cal" else "[ 0 $&m_vnow 100e-6 $&m_vnow 100.05e-6 0 ]"
     stop, window = ("100u", "99u") if mode == "cal" else ("123u", "118u")

@@ -1,10 +1,4 @@
-"""Drift runs of the transistors against the model's drift at the same trim code.
-
-Usage: model_drift_compare.py CODES RUN_FOLDER...
-CODES holds the codes bench's lines "code K offset V drift PPM"; each run folder holds a
-drift bench's run.log with its trim_code and box_ppm. Prints one row a run and the worst
-figures; a run without both figures is an error.
-"""
+"""Drift runs of the transistors against the model's drift at the same trim code: CODES RUN_FOLDER..."""
 
 import glob
 import os

@@ -1,10 +1,4 @@
-"""Fits the real-number model's parameters to the model bench's transistor points.
-
-Reads the "point" and "search" lines of the ngspice log and writes the parameter file and
-the check points (temperature, supply, offset, code and VREF of each search not used in the
-fit). Prints the fitted figures as "name = number"; any missing or inconsistent point is an
-error and exits non-zero.
-"""
+"""Model parameters and check points from the model bench's transistor points."""
 
 import math
 import sys
