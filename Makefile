@@ -143,14 +143,14 @@ model-parameters: netlists logic layout
 
 # Drift of 30 mismatch samples after their DC search, and of one part with -12 mV of input
 # offset, against the model's drift at each one's code (tt's parameters), about 70 CPU-minutes
-review-drift: netlists layout build/model/codes_tb.vvp
+review-drift: netlists layout build/model_codes/codes_tb.vvp
 	signoff sim -j 2 $(CONFIG) drift --corner tt --samples 30 --out build/review_drift/samples
 	signoff sim $(CONFIG) drift --corner tt --samples 0 --at vos=-0.012 --out build/review_drift/offset
-	vvp -n build/model/codes_tb.vvp +model_parameters=model/parameters/tt.txt > build/review_drift/codes.txt
+	vvp -n build/model_codes/codes_tb.vvp +model_parameters=model/parameters/tt.txt > build/review_drift/codes.txt
 	python3 benches/model_drift_compare.py build/review_drift/codes.txt \
 	    build/review_drift/samples/spec/drift build/review_drift/offset/spec/drift
 
-build/model/codes_tb.vvp: model/selfcal_ref_model_codes_tb.sv $(MODEL_VERILOG)
+build/model_codes/codes_tb.vvp: model/selfcal_ref_model_codes_tb.sv $(MODEL_VERILOG)
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s selfcal_ref_model_codes_tb -o $@ $^
 

@@ -27,7 +27,11 @@ def main():
     if sorted(model) != list(range(64)):
         print(f"model_drift_compare: {codes_file} does not hold all 64 codes", file=sys.stderr)
         return 1
-    logs = sorted(log for folder in folders for log in glob.glob(os.path.join(folder, "**", "run.log"), recursive=True))
+    def order(log):
+        return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", log)]
+
+    logs = sorted((log for folder in folders for log in glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)),
+                  key=order)
     if not logs:
         print("model_drift_compare: no drift runs found", file=sys.stderr)
         return 1
@@ -50,6 +54,11 @@ def main():
     print(f"worst_model_ppm = {max(row[3] for row in rows):.2f}")
     print(f"largest_difference_ppm = {widest[3] - widest[2]:.2f}")
     print(f"largest_difference_run = {widest[0]} (code {widest[1]})")
+    differences = [row[3] - row[2] for row in rows]
+    mean = sum(differences) / len(differences)
+    sigma = (sum((d - mean) ** 2 for d in differences) / max(len(differences) - 1, 1)) ** 0.5
+    print(f"mean_difference_ppm = {mean:.2f}")
+    print(f"sigma_difference_ppm = {sigma:.2f}")
     return 0
 
 
