@@ -1,10 +1,4 @@
-"""Drift runs of the transistors against the model's drift at the same trim code.
-
-Usage: model_drift_compare.py CODES RUN_FOLDER...
-CODES holds the codes bench's lines "code K offset V drift PPM"; each run folder holds a
-drift bench's run.log with its trim_code and box_ppm. Prints one row a run and the worst
-figures; a run without both figures is an error.
-"""
+"""Drift runs of the transistors against the model's drift at the same trim code: CODES RUN_FOLDER..."""
 
 import glob
 import os
@@ -33,7 +27,11 @@ def main():
     if sorted(model) != list(range(64)):
         print(f"model_drift_compare: {codes_file} does not hold all 64 codes", file=sys.stderr)
         return 1
-    logs = sorted(log for folder in folders for log in glob.glob(os.path.join(folder, "**", "run.log"), recursive=True))
+    def order(log):
+        return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", log)]
+
+    logs = sorted((log for folder in folders for log in glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)),
+                  key=order)
     if not logs:
         print("model_drift_compare: no drift runs found", file=sys.stderr)
         return 1
@@ -56,6 +54,11 @@ def main():
     print(f"worst_model_ppm = {max(row[3] for row in rows):.2f}")
     print(f"largest_difference_ppm = {widest[3] - widest[2]:.2f}")
     print(f"largest_difference_run = {widest[0]} (code {widest[1]})")
+    differences = [row[3] - row[2] for row in rows]
+    mean = sum(differences) / len(differences)
+    sigma = (sum((d - mean) ** 2 for d in differences) / max(len(differences) - 1, 1)) ** 0.5
+    print(f"mean_difference_ppm = {mean:.2f}")
+    print(f"sigma_difference_ppm = {sigma:.2f}")
     return 0
 
 
