@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Known answer of the startup bench's input offset, on the whole circuit at tt after the 50 us
-# ramp: +5 mV at the input pair is 11.2 steps of the DAC's 0.446 mV, so the search must end
-# about eleven codes below the nominal part's 31 and leave less than one step at the inputs.
+# ramp: a +5 mV threshold shift of the input pair is 10.3 trim steps of 0.487 mV in those
+# units (model bench, tt), so the search must end about ten codes below the nominal part's 31.
+# The closed loop's TY - TX moves 0.92 times the shift, and there one step is 0.446 mV, which
+# bounds the offset left between the inputs.
 set -u
 cd "$(dirname "$0")/.."
 out=build/tests/startup_offset
