@@ -84,11 +84,15 @@ Findings of the plan's review
      - serious
      - IREF from the held-gate replica, which mixes the PTAT beta-multiplier current and a
        VEB/R current; the beta multiplier's transistor is the input device's unit.
-     - ``dac`` at each corner's temperature; drift on 30 samples plus one large-offset
-       sample is a recorded target that is not built yet.
-     - Step 0.449 / 0.387 mV, range 28.0 / 24.1 mV at tt / ss_cold (run); at ff_hot codes 0
-       and 1 do not settle and the rows miss (``signoff/pending``). Drift 26 to 31 ppm/C at
-       the corners (run). The 30-sample drift run is open.
+     - ``dac`` at each corner's temperature; own row ``model_drift_codes``, the model's
+       drift at every code with its parameters from block runs at the corner;
+       ``make review-drift``, drift on 30 mismatch samples after their DC search plus a
+       part at -12 mV, each against the model's figure for its code (section below).
+     - The model's worst code drifts 83.2 / 70.8 / 94.6 ppm/C at tt / ss_cold / ff_hot
+       (code 63, calibrated at 27 C), against 37.0 / 35.3 / 38.6 at mid-scale (sim
+       ``model``). On the transistors the -12 mV part drifts 72.4 ppm/C (model 72.8) and
+       the worst of the 30 samples 57.2 (``make review-drift``, tt). The step still moves
+       about 4 % from -40 to 27 C, not 1 % (``finding-6-step`` in ``signoff/pending``).
    * - 7
      - After a supply dip without reset the zero-current state is self-consistent, and DC
        benches can converge on it.
@@ -421,7 +425,6 @@ the bias block alone. The numbering continues the table above.
        trim_dac's bit inverters are L0.35 (15.4 nA of leakage each at ff_hot, 125 C, at
        L0.15 and 0.018 nA now, by a run of the DAC alone). The dummy ring stays for the
        redrawn core (``core-dummies`` in ``signoff/pending``).
-       The dummy ring and the inverters are open (``core-dummies``).
 
 The logic co-simulated against its transistors
 ----------------------------------------------
@@ -594,3 +597,107 @@ that the plan asks of the step at two of them (slow and cold at 1.98 V, fast and
 high passives), while the largest stays under 0.5 mV and the range over 24 mV; it is
 listed in ``signoff/pending``. The comparator and the logic have no bench in this set,
 so they were not run at the crossings.
+
+Findings of the fifth pass
+--------------------------
+
+The model bench, the logic's bench and flow, the datasheet's runs and the recorded runs
+of this pass found the cases below. The numbering continues the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 29
+     - The DAC step moves about 4 % from -40 to 27 C at every corner (469 and 487 uV at
+       tt), so a part calibrated at 27 C near an end of the range drifts twice as much as
+       one at mid-scale.
+     - serious
+     - None yet. The row holds with 5 % of margin at ff_hot.
+     - Own row ``model_drift_codes``; ``make review-drift``.
+     - 94.6 ppm/C at ff_hot, code 63 (sim ``model``); 93.7 ppm/C on the transistors
+       at ff_hot with -15.5 mV, code 63 (drift bench). Open (``finding-6-step``).
+   * - 30
+     - A run-mode operating point at ss_cold, 27 C, +12 mV, code 5 gave VREF 0.938 V, GH
+       1.55 V and OUT 0.77 V below GH, inside the window that the drift bench takes as
+       sane.
+     - minor
+     - The model bench also bounds OUT - GH and TY - TX in run mode and redoes such a
+       point; drift is not changed yet.
+     - ``model`` at ss_cold.
+     - No false point reached a model figure (sim ``model`` at every corner). Open for
+       ``drift`` (``drift-check-window``).
+   * - 31
+     - The flow's max-slew check reads 5.00 ns against 1.50 ns on the clock buffer's input
+       and on the buffer the flow puts on rst_n; in the netlist that the benches simulate,
+       rst_n drives the synchroniser's reset pins and the comparator clock gate's NOR
+       directly.
+     - minor
+     - None yet: a kit buffer on rst_n, as on the clock, changes the logic under every
+       whole-circuit row.
+     - ``flow`` (its ``report_check_types`` log).
+     - Routing, DRC and antenna clean, setup slack 396.6 ns and hold slack 0.10 ns (sim
+       ``flow``). Open (``logic-input-slew``).
+   * - 32
+     - On 30 mismatch samples at ss_cold, sample 8 reaches its search through four false
+       operating points and its run-mode transient stops with a time step too small on
+       core_startup's tail node, and the other 29 give 5.22 mV of sigma.
+     - serious
+     - None yet.
+     - ``make mismatch-ss-cold``.
+     - 5.22 mV on 29 samples, mean 800.6 mV (14d54d6). Open (``sigma-ss-cold``).
+   * - 33
+     - The output noise is 90 uV rms from 0.1 to 10 Hz at tt, three quarters of it flicker
+       noise of the amplifier's ten NMOS folding sinks, which is large for an ADC
+       reference. No row of the specification bounds it.
+     - minor
+     - None: reported in the datasheet as an estimate.
+     - ``make noise``.
+     - 90.1 uV (0.1 to 10 Hz) and 334.7 uV (10 Hz to 100 kHz) rms with the resistor units'
+       4kTR noise added by hand (``doc/datasheet.rst``).
+
+Drift on 30 mismatch samples
+----------------------------
+
+``make review-drift`` runs ``drift`` at tt on 30 mismatch samples after their DC search and
+on a part without mismatch whose input pair is shifted by -12 mV, and compares each drift
+with the model's figure for the code it found (tt's parameters, calibrated at 27 C). It was
+run once, on 0fdc062 (the circuit of CI run 8, drift before its 200 ns step cap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18
+
+   * - run
+     - code
+     - drift, transistors, ppm/C
+     - drift, model, ppm/C
+   * - -12 mV, no mismatch
+     - 56
+     - 72.35
+     - 72.80
+   * - nominal part
+     - 31
+     - 35.74
+     - 36.96
+   * - worst sample (28)
+     - 30
+     - 57.18
+     - 35.64
+   * - best sample (24)
+     - 28
+     - 12.21
+     - 33.07
+
+The samples found codes 27 to 35 and drift 12.2 to 57.2 ppm/C. The model minus the
+transistors has a mean of -0.03 and a sigma of 10.5 ppm/C, at most 21.5 ppm/C. The spread
+between samples comes from mismatch in the core's own temperature slope, which the model
+does not carry, so the model predicts the code's share only. At the ends of the range the
+two agree: code 63 drifts 82.5 (model 83.2) ppm/C at tt with -15.6 mV and 93.7 (94.6) at
+ff_hot with -15.5 mV, calibrated at 125 C.
