@@ -796,3 +796,81 @@ Two failures of the merged circuit in CI run 7
   block reads 111.7 % in ``bias_start`` at tt after the 1 us ramp, so it is still caught.
   The run also took 163.9 CPU-minutes for ``make test`` with eight benches at once, so
   sign-off now runs at most four at a time.
+
+Fifth pass: the model, the logic's own benches and the datasheet
+-----------------------------------------------------------------
+
+Room in the CPU budget
+  CI run 8 took 148.4 of the 150 CPU-minutes that ``make test`` may take, and this pass
+  adds the model bench at three corners with its planted fault, the logic bench and the
+  OpenROAD flow. The settled transients of ``dac``, ``drift``, ``line``, ``line_ends`` and
+  ``mismatch`` now cap their step at 200 ns (250 ns in ``mismatch``) instead of the 50 ns
+  that the print step gave them. At tt the dac sweep took 90 CPU-s against 126, drift 56
+  against 110 and line_ends 18 against 39 on one combination (sim, one run at a time with
+  other work on the machine). The figures stayed the same except the DAC's largest step,
+  0.4545 against 0.4553 mV at tt and 0.4556 against 0.4548 mV at ff_hot.
+
+noopiter, and a run by hand that was not the bench's
+  ``option noopiter`` (straight to gmin stepping, since every operating point of these
+  decks fails direct Newton first) saved another 20 to 30 % at tt with the same figures.
+  On the 30-sample run at ss_cold sample 8 then stopped in its run-mode transient with a
+  time step too small, and the same deck run by hand without the option found another
+  code, so the option was taken out again. That hand run lacked the start-up file that
+  signoff writes (``ngbehavior=hsa``): with it the sample fails the same way with and
+  without noopiter and with and without the step cap. noopiter stays out, because it was
+  not run at every corner; sample 8 is finding 32.
+
+The model's form
+  VREF is the core's value (a linear term and the T ln T curvature that the Banba sum leaves
+  of VEB, both zero at 27 C, and a line term) plus the offset gain times the offset left at
+  the amplifier's input, which is the applied offset plus the trim step times the code's
+  distance from code_zero. The step is a cubic in temperature through four fit
+  temperatures: it reads 469, 487, 487 and 479 uV at -40, 27, 60 and 125 C at tt, and as a
+  straight line the check at 85 C with -12 mV was 0.93 mV off, as a parabola 0.82 mV (and
+  the drift row read 101.6 ppm/C at ff_hot), as the cubic 0.18 mV. The offset is the
+  applied threshold shift of the input pair, as in ``line_ends``; the closed loop's TY - TX
+  moves 0.918 times it (0.915 to 0.923 by corner), so ``dac``'s step of 0.448 mV between
+  the inputs is 0.487 mV of applied offset, and the offset gain is 10.97 at tt.
+
+The model bench's cost
+  Every operating point of the model bench costs 2.5 to 3.5 CPU-s, 1,100 to 1,300 Newton
+  iterations through dynamic gmin stepping (the resistor body). The transistor search
+  takes a decision at the predicted code and the code above it and runs the whole search
+  only when the two do not bracket it, so a corner needs 18 to 19 points, 46 to 99 CPU-s.
+  A DC sweep over the code (400 CPU-s for 128 points), ``itl2=1000``, ``gminsteps=10`` (a
+  false point), ``bypass=1`` (wrong values) and ``noopiter`` did not do better. A false
+  CAL-mode point, first seen on the planted fault, is redone as a 20 us transient from
+  the run-mode solution before a start-up from zero (132.6 to 80.1 CPU-s on the fault at
+  tt).
+
+The planted DAC reference fault
+  With MRG on the beta multiplier's gate A (lvt W20 L2), IREF follows the PTAT current and
+  the step reads 413 and 601 uV at -40 and 125 C at tt. The model's worst code then
+  drifts 549.0, 516.3 and 622.0 ppm/C at tt, ss_cold and ff_hot (83.2, 70.8 and 94.6 on
+  the circuit), while ``model`` itself still meets its row (0.35 mV at tt), so only
+  ``model_drift_codes`` catches it.
+
+Two slips in the logic bench
+  A search whose last bit is never decided ends within one code of the ideal one, so the
+  within-one check alone passed it. The bench now also requires the code to equal the
+  model's own search, and that variant fails 843 checks a view. Subtracting an int from
+  a logic [5:0] code is unsigned in SystemVerilog, so codes one below the ideal first read
+  as failures, until the code was cast to int. Icarus 13 refuses unpacked structs, but
+  takes hierarchical calls into the model's functions.
+
+The logic through the stock flow
+  With NUM_CORES 1 the flow takes about 97 CPU-s: pin access about 25 s, detailed routing
+  about 40 s. The worst hold check is the removal of the synchronised reset through
+  reset_buffer into the code flops (0.10 ns at the fast corner, with a hold margin of
+  0.1 ns); setup has 396.6 ns. The hand-placed clock buffer, both clock gates and the
+  NOR come through with their RTL cell types. The slow edges on the inputs are finding 31.
+
+Noise
+  ``make noise`` runs ``.noise`` on the closed-loop core at tt, code 31, and adds each
+  resistor unit's 4kTR by hand, since the kit's body is silent in ngspice. With the
+  resistor noise the output carries 90.1 uV rms from 0.1 to 10 Hz and 334.7 uV from
+  10 Hz to 100 kHz (90.0 and 287.3 without it). At 1 kHz 76 % of the power comes from
+  the amplifier, almost all flicker noise of the folding sinks MSP1 to MSP5 and MSN1 to
+  MSN5, and 21 % from the pnps. ``meas`` does not work on noise plots, and vectors made
+  with ``let`` are lost when ``noise`` makes its plots, so the deck reads the 1 kHz point
+  by index and carries values in variables.
