@@ -94,17 +94,28 @@ echo "cal_ibranch_ua = $&cal_ibranch_ua"
 echo "trim_code = $&code"
 
 * run mode from the CAL solution at each temperature; a false starting point is redone as a
-* start-up from zero with CAL falling at 100 us
+* start-up from zero with CAL falling at 100 us. In run mode OUT drives the core's gate,
+* which sits within a few tens of mV of the replica's GH, so an end with OUT more than
+* 0.2 V from GH is a false point too, even with VREF and GH in range (one was seen at
+* ss_cold at 0.938 V with OUT 0.77 V below GH).
 setplot const
 let vrun = vector(12)
 let i = 0
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   set temp = $t
   tran 50n 25u 0 200n
+  let last = length(v(vref)) - 1
   let bad = (v(vref)[0] lt 0.5) + (v(vref)[0] gt 1.1) + (v(gh)[0] lt 0.3) + (v(gh)[0] gt 1.6)
+  let bad = bad + (abs(v(out)[last] - v(gh)[last]) gt 0.2)
   if bad gt 0
     alter vcal pwl = [ 0 $&supply 100e-6 $&supply 100.05e-6 0 ]
     tran 50n 123u uic
+    let last = length(v(vref)) - 1
+    let bad = (v(vref)[last] lt 0.5) + (v(vref)[last] gt 1.1) + (abs(v(out)[last] - v(gh)[last]) gt 0.2)
+    if bad gt 0
+      echo "drift: no sane run-mode point at $t C"
+      quit 1
+    end
     meas tran vsettled avg v(vref) from=118u to=123u
     alter vcal pwl = [ 0 $&supply 2e-6 $&supply 2.05e-6 0 ]
   else

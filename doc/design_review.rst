@@ -628,19 +628,22 @@ of this pass found the cases below. The numbering continues the tables above.
        1.55 V and OUT 0.77 V below GH, inside the window that the drift bench takes as
        sane.
      - minor
-     - The model bench also bounds OUT - GH and TY - TX in run mode and redoes such a
-       point; drift is not changed yet.
-     - ``model`` at ss_cold.
-     - No false point reached a model figure (sim ``model`` at every corner). Open for
-       ``drift`` (``drift-check-window``).
+     - The model bench bounds OUT - GH and TY - TX in run mode and redoes such a point;
+       ``drift`` redoes a run-mode transient that ends with OUT more than 0.2 V from GH
+       and fails when the redo does too.
+     - ``model`` at ss_cold; ``drift`` and its known-answer case ``drift_false_run``.
+     - No false point reached a model figure (sim ``model`` at every corner). ``drift``
+       reads 35.743, 34.142 and 37.395 ppm/C at tt, ss_cold and ff_hot as in CI run 8
+       (sim), and ``drift_false_run`` is refused (own).
    * - 31
      - The flow's max-slew check reads 5.00 ns against 1.50 ns on the clock buffer's input
        and on the buffer the flow puts on rst_n; in the netlist that the benches simulate,
        rst_n drives the synchroniser's reset pins and the comparator clock gate's NOR
        directly.
      - minor
-     - None yet: a kit buffer on rst_n, as on the clock, changes the logic under every
-       whole-circuit row.
+     - None: a kit buffer on rst_n would move the slow edge to its own input, as on the
+       clock. The datasheet states the 5 ns edges that were simulated, and the logic on
+       the kit's transistor-level cells runs with them (row ``logic_transistors``).
      - ``flow`` (its ``report_check_types`` log).
      - Routing, DRC and antenna clean, setup slack 396.6 ns and hold slack 0.10 ns (sim
        ``flow``). Open (``logic-input-slew``).

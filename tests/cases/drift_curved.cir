@@ -9,6 +9,7 @@
 RIPROBE iprobe 0 28.26k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
-Vout out 0 0.2
+* OUT at GH once CAL falls, as the run-mode loop holds it
+Bout out 0 V = v(cal) > 0.9 ? 0.2 : 1.0
 Bref vref 0 V = 0.8 - 1u * (temper - 40) * (temper - 40)
 Rload vref 0 1meg

@@ -10,7 +10,8 @@
 RIPROBE iprobe 0 28.26k
 VDD vdd 0 1.8
 Vgh gh 0 1.0
-Bout out 0 V = ((v(trim5) > 0.9) * 32 + (v(trim4) > 0.9) * 16 + (v(trim3) > 0.9) * 8
+* OUT at GH once CAL falls, as the run-mode loop holds it
+Bout out 0 V = v(cal) < 0.9 ? 1.0 : ((v(trim5) > 0.9) * 32 + (v(trim4) > 0.9) * 16 + (v(trim3) > 0.9) * 8
 + + (v(trim2) > 0.9) * 4 + (v(trim1) > 0.9) * 2 + (v(trim0) > 0.9) < 40) ? 1.5 : 0.2
 Bref vref 0 V = 0.8 + 20u * (temper - 27)
 Rload vref 0 1meg

@@ -105,6 +105,45 @@ On the two mismatch samples VREF differs by 0.44 and 1.83 mV, because the logic'
 transistors change which random draws some analog devices get; the same co-simulated deck
 with those transistors added unconnected reads the transistor-level VREF exactly.
 
+## The model, the logic's own benches and the datasheet
+
+`model/selfcal_ref_model.sv` is a real-number view of the macro with the same ports, plus
+the temperature and the amplifier's input offset as real inputs. VREF follows the core's
+equations (a linear term and the T ln T curvature of the Banba sum, a line term, and the
+offset gain times the offset left at the amplifier's input, which is the applied offset
+plus the trim step times the code's distance from its zero), and the comparator decides
+from the same residual, so `cal_sar` runs its search on the model as it does on the
+transistors. The `model` bench (a command bench, `benches/model.sh`) makes its own block
+runs at the corner it is given (18 to 19 operating points of the closed-loop core, bias and
+DAC in one ngspice run), fits the model's parameters to them, runs the model with the logic
+in Icarus and compares it with the transistors at 0 and 85 C, which the fit does not use
+(row `model`). It also prints the model's drift at every one of the 64 codes, which no CI
+transistor run could reach (own row `model_drift_codes` at the specification's
+100 ppm/C). `make model-parameters` writes each corner's fitted parameters to
+`model/parameters/`, which the logic's bench reads. The planted DAC-reference fault
+(`tests/faults/dac_reference_ptat.patch`, IREF from the beta multiplier's PTAT current)
+moves the end codes' drift to 516 to 622 ppm/C and is caught by `model_drift_codes`.
+
+The `logic` bench runs a self-checking testbench of `cal_sar` around the model
+(`benches/logic_tb.sv`: offsets from three steps below code 0 to three above code 63 at
+the parameters of every corner and at -40, 27 and 125 C, the code against the model's
+ideal and its own search, CAL and DONE against their clock counts, resets in the middle of
+a search) and a reset test (`benches/logic_reset_tb.sv`: RST_N released and asserted at
+eight points of the sequence with the clock running and stopped, every unknown or floating
+output counted), both on the RTL and on the synthesised kit-cell netlist (rows
+`logic_bench` and `logic_reset`). The planted logic fault
+(`tests/faults/cal_sar_keep_rule.patch`, the keep rule inverted) fails every calibration.
+The `flow` bench runs `cal_sar` through the kit's stock OpenROAD flow (`flow/run_flow.sh`,
+`flow/config.mk`, sky130hd, slow and fast Liberty corners, 1 MHz with a 5 % derate) and
+prints the routing, DRC and antenna violations and the worst setup and hold slack of the
+two corners (rows `flow_violations`, `flow_setup`, `flow_hold`); it fails if the clock
+buffer, the two clock gates or the NOR in front of the comparator's gate did not survive
+as the cells the RTL names.
+
+`doc/datasheet.rst` is the macro's datasheet, and `make plots` draws its plots from the
+benches' own output (`doc/plots/plots.py`, with matplotlib installed into a virtual
+environment under `build/`).
+
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
@@ -182,11 +221,18 @@ Rows not yet met, and parts not yet built, are listed with their reasons in
 | `make op-from-zero`, `make supply-dip`, `make sensitivity`, `make res-unit` | recorded runs of the design review |
 | `make mismatch-budget`, `make mismatch-devices` | VREF against a small shift of each matched group, and the kit's mismatch of single device pairs |
 | `make dac-samples`, `make crossings`, `make resistor-tc` | recorded runs: the DAC on 30 mismatch samples, each block's shortest bench at crossed corners, and drift with the resistor's temperature coefficient restored in a copy of the netlists |
+| `make model-parameters`, `make review-drift` | the model bench at the three corners, writing `model/parameters/`, and drift on 30 mismatch samples and one end-code part against the model (design review finding 6) |
+| `make logic-bench`, `make flow` | the logic's bench and reset test in Icarus, and the stock OpenROAD flow on `cal_sar` into `build/flow` |
+| `make plots`, `make noise` | the datasheet's plots, and the noise estimate with the resistor noise added by hand |
+| `make mismatch-ss-cold` | recorded run: VREF sigma after the DC search on 30 mismatch samples at ss_cold |
 | `make logic-compare`, `make code-compare` | recorded runs: the whole circuit with the logic co-simulated against the same circuit on the logic's transistor-level cells, and the code that the whole circuit finds on 30 mismatch samples against the DC search of the same samples |
 
 The project needs `signoff`, the sign-off command installed on this machine, beside
-ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD, Icarus Verilog and the sky130A
-kit under `$PDK_ROOT`.
+ngspice, xschem, Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow scripts under
+`$FLOW_HOME`, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The plots need Python's
+matplotlib, which `make plots` installs from PyPI, and the layout's picture KLayout's Python;
+everything else is scripted in Tcl and
+shell.
 The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
