@@ -151,7 +151,7 @@ review-drift: netlists layout build/model_codes/codes_tb.vvp
 	signoff sim -j 2 $(CONFIG) drift --corner tt --samples 30 --out build/review_drift/samples
 	signoff sim $(CONFIG) drift --corner tt --samples 0 --at vos=-0.012 --out build/review_drift/offset
 	vvp -n build/model_codes/codes_tb.vvp +model_parameters=model/parameters/tt.txt > build/review_drift/codes.txt
-	python3 benches/model_drift_compare.py build/review_drift/codes.txt \
+	tclsh benches/model_drift_compare.tcl build/review_drift/codes.txt \
 	    build/review_drift/samples/spec/drift build/review_drift/offset/spec/drift
 
 build/model_codes/codes_tb.vvp: model/selfcal_ref_model_codes_tb.sv $(MODEL_VERILOG)

@@ -6,7 +6,7 @@ cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 cd "$SIGNOFF_DIR"
 
 # transistor points in one ngspice run
-python3 "$root/benches/model_deck.py" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_VDD" model_points.sp
+tclsh "$root/benches/model_deck.tcl" "$root" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_VDD" model_points.sp
 status=0
 ngspice -b model_points.sp > model_points.log 2> model_points.err || status=$?
 if [ "$status" -ne 0 ] || grep -qiE "^(error|fatal|model: )" model_points.log model_points.err \
@@ -19,7 +19,7 @@ grep -E "^(point|search|false_points) " model_points.log > transistors.txt
 grep -E "^false_points " transistors.txt | sed 's/ / = /'
 
 # parameters and check points
-python3 "$root/benches/model_fit.py" transistors.txt "$SIGNOFF_VDD" parameters.txt checks.txt > fit.log
+tclsh "$root/benches/model_fit.tcl" transistors.txt "$SIGNOFF_VDD" parameters.txt checks.txt > fit.log
 cat fit.log
 
 # the model with the calibration logic in Icarus

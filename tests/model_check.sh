@@ -17,13 +17,20 @@ figure() {
     sed -n "s/^$1 = \(\S*\)$/\1/p" "$2"
 }
 
-# close EXPECTED ACTUAL RELATIVE_TOLERANCE
+# close EXPECTED ACTUAL RELATIVE_TOLERANCE, false also when either is not a number
 close() {
-    python3 -c "import sys; e, a, t = map(float, sys.argv[1:]); sys.exit(abs(a - e) > t * max(abs(e), 1e-12))" "$@"
+    awk -v expected="$1" -v actual="$2" -v tolerance="$3" 'BEGIN {
+        number = "^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$"
+        if (expected !~ number || actual !~ number) exit 1
+        difference = actual - expected
+        scale = expected < 0 ? -expected : expected
+        if (scale < 1e-12) scale = 1e-12
+        exit ((difference < 0 ? -difference : difference) > tolerance * scale)
+    }'
 }
 
 # The fit gives back the parameters that made the points.
-if ! python3 benches/model_fit.py tests/cases/model_points.txt 1.8 "$work/fitted.txt" "$work/checks.txt" > "$work/fit.log"; then
+if ! tclsh benches/model_fit.tcl tests/cases/model_points.txt 1.8 "$work/fitted.txt" "$work/checks.txt" > "$work/fit.log"; then
     fail "the fit refused the known points"
 fi
 while read -r name value; do
@@ -39,7 +46,7 @@ close 0.92 "$(figure input_scale "$work/fit.log")" 1e-5 || fail "input_scale is 
 # A missing fit point is an error with no parameters.
 grep -v "^point high run 60 " tests/cases/model_points.txt > "$work/short_points.txt"
 rm -f "$work/short_parameters.txt"
-if python3 benches/model_fit.py "$work/short_points.txt" 1.8 "$work/short_parameters.txt" "$work/short_checks.txt" \
+if tclsh benches/model_fit.tcl "$work/short_points.txt" 1.8 "$work/short_parameters.txt" "$work/short_checks.txt" \
     > "$work/short.log" 2>&1 || [ -e "$work/short_parameters.txt" ]; then
     fail "the fit took points without the one at 60 C"
 fi
@@ -57,15 +64,21 @@ close 0.7 "$(figure err_mv "$work/known.log")" 1e-3 || fail "err_mv is not 0.7 o
 # slope + offset_gain * step_nominal * step_slope * (code - code_zero), over VREF at 41.5 C.
 vvp -n "$work/model_tb.vvp" +model_parameters=tests/cases/model_linear.txt \
     +model_checks=tests/cases/model_linear_checks.txt > "$work/linear.log" 2>&1
-expected=$(python3 -c "
-v0, slope, gain, s0, ss, cz = 0.8, 1e-5, 11, 0.48e-3, 1e-4, 31.45
-worst = 0
-for tc in (-40, 27, 125):
-    for k in range(64):
-        vos = -s0 * (1 + ss * (tc - 27)) * (k - cz + 0.5)
-        mid = v0 + slope * 14.5 + gain * (vos + s0 * (1 + ss * 14.5) * (k - cz))
-        worst = max(worst, 1e6 * abs(slope + gain * s0 * ss * (k - cz)) / mid)
-print(worst)")
+expected=$(awk 'BEGIN {
+    v0 = 0.8; slope = 1e-5; gain = 11; s0 = 0.48e-3; ss = 1e-4; cz = 31.45
+    split("-40 27 125", temps, " ")
+    worst = 0
+    for (i = 1; i <= 3; i++) {
+        for (k = 0; k < 64; k++) {
+            vos = -s0 * (1 + ss * (temps[i] - 27)) * (k - cz + 0.5)
+            mid = v0 + slope * 14.5 + gain * (vos + s0 * (1 + ss * 14.5) * (k - cz))
+            drift = slope + gain * s0 * ss * (k - cz)
+            drift = 1e6 * (drift < 0 ? -drift : drift) / mid
+            if (drift > worst) worst = drift
+        }
+    }
+    printf "%.17g\n", worst
+}')
 close "$expected" "$(figure drift_codes_ppm "$work/linear.log")" 1e-4 \
     || fail "drift_codes_ppm is $(figure drift_codes_ppm "$work/linear.log"), expected $expected"
 [ "$(figure drift_worst_code "$work/linear.log")" = 63 ] || fail "the worst code is not 63"
