@@ -720,6 +720,8 @@ Noise
   not in it.
 
 Mismatch at the other corners
-  The sigma row runs at tt only. A 30-sample run at ss_cold on an earlier netlist read
-  4.87 mV and has not been repeated (``sigma-ss-cold`` in ``signoff/pending``). The 3x3 pnp
+  The sigma row runs at tt only. On the final netlists 30 samples at ss_cold
+  (``make mismatch-ss-cold``, 14d54d6) read 5.22 mV on 29 of them, over the 5 mV that the tt
+  row holds, and one sample stopped in its run-mode transient after four false operating
+  points (``sigma-ss-cold`` in ``signoff/pending``). The 3x3 pnp
   array has no ring of dummies, so a gradient across it is not averaged (``core-dummies``).
