@@ -44,8 +44,8 @@ resistors in which no amplifier sees an error, so both start-ups sense the pnps'
 conduction: the replica's compares its Q1 with a reference pnp fed from the beta
 multiplier, and `core_startup` senses VREF - TX, which is R3 times the core's Q1 current.
 The beta multiplier and the amplifier's bias are cascoded, so the trim's weight at the
-amplifier input moves 0.33 to 0.42 % over the supply (row `dac_range_supply`, CI run 8). Every resistor is built from one
-res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
+amplifier input moves 0.33 to 0.42 % over the supply (row `dac_range_supply`, CI run 8).
+Every resistor is built from one res_xhigh_po unit, W = 5.73 um and L = 80 um (28.2 kOhm).
 
 ## Ports
 
