@@ -47,10 +47,10 @@ test: own-tests signoff
 own-tests: netlists logic layout
 	bash tests/run_own_tests.sh
 
-# Sign-off runs as many benches at once as the machine has cores, but at most four: runs
+# Sign-off runs two benches at once, as on the 2-core machine that CI must also fit: runs
 # side by side are memory-bound, and make test took 240 CPU-minutes with eight at once
-# against 153 with two (CI runs 1 and 2).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# against 153 with two (CI runs 1 and 2), and 148.4 and 185.5 with four (CI runs 8 and 9).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 2 ] && n=2; echo $$n)
 
 # the drawn core alone first, then the macro with the core extracted
 signoff: netlists logic layout

@@ -242,7 +242,8 @@ CPU time of `make test` and the `cpu_s` figure that every whole-circuit run prin
 (ngspice's user plus system time), each against its budget: 150 CPU-minutes for
 `make test` and 3 CPU-minutes a whole-circuit run, so that CI fits two hours on a 2-core
 machine. CPU time moves with the machine's load, so CI prints these figures and does not
-judge them. Sign-off runs as many benches at once as the machine has cores (`nproc`), but at most four.
+judge them. Sign-off runs two benches at once (one on a 1-core machine), as on the 2-core machine
+that CI must also fit.
 
 CI run 8 (048527d, a clean clone on the 8-core machine with ../shared beside it and an
 empty HOME, 2026-12-26) was green: 57 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
