@@ -180,7 +180,7 @@ times above are 0.75 us shorter than the edge count. For any phase of the releas
 45 to 46 us and DONE 61 to 62 us after RST_N rises at 1 MHz.
 
 DONE promises that VREF is within 0.5 % of its final value. In the 20 whole-circuit runs of
-CI run 8 (every corner and ramp, the parts with 12 mV of offset and five mismatch samples)
+CI run 9 (every corner and ramp, the parts with 12 mV of offset and five mismatch samples)
 VREF was within 0.003 % of its final value when DONE rose. The 16 clocks between CAL and DONE
 cover the loop's settling, which took 2.8 to 4.2 us to 0.1 % in the runs recorded in
 ``doc/design_notes.rst``. The 26-clock settle wait covers the bias: the
@@ -211,8 +211,9 @@ Limits are the specification's. The source column says what was simulated:
 - *M*, *L* and *F*: the real-number model, the logic alone in Icarus, and the logic's
   OpenROAD flow.
 
-Unless the row says otherwise, every figure is from the ``signoff run`` of CI run 8 on
-048527d, whose circuit is also that of this datasheet's plots.
+Unless the row says otherwise, every figure is from the ``signoff run`` of CI run 9 on
+ff5a3fb. Its circuit is that of CI run 8 (048527d) and of this datasheet's plots, and its
+figures are CI run 8's except the DAC's steps, whose bench now takes steps of up to 200 ns.
 
 Reference
 ~~~~~~~~~
@@ -404,8 +405,8 @@ Calibration
    * - largest step between adjacent codes
      - referred to the amplifier input
      - 0.446
-     - 0.455
-     - 0.455
+     - 0.4545
+     - 0.4545
      - mV
      - 0.5
      - X
@@ -413,7 +414,7 @@ Calibration
      - 5 mismatch samples, tt
      - 26.87, 0.445
      -
-     - 28.59, 0.477
+     - 28.59, 0.476
      - mV
      - 24 min, 0.5
      - X
@@ -546,11 +547,14 @@ that reads VREF must therefore ignore it until DONE, or at least until CAL falls
 the replica row misses; the search starts after it, and the parts with 12 mV of offset are
 trimmed to within one step at that corner.
 
-Figures from CI run 9
+Model, logic and flow
 ~~~~~~~~~~~~~~~~~~~~~
 
-The model, the logic's own benches and its flow are judged by these rows of the
-specification. Their figures will come from CI run 9.
+The model, the logic's own benches and its flow are judged by these rows (CI run 9,
+ff5a3fb). The model's rows are the worst of the three corners, each from its own block runs
+at that corner; the logic's rows come from one Icarus run of the RTL and the kit-cell
+netlist with every corner's model parameters, and the flow's from the slow and fast
+Liberty corners of one flow run.
 
 .. list-table::
    :header-rows: 1
@@ -562,38 +566,38 @@ specification. Their figures will come from CI run 9.
      - unit
      - source
    * - real-number model against the transistors' VREF over -40 to 125 C, every corner
-     - figure from CI run 9
+     - 0.126 to 0.373 (ff_hot)
      - 1.5
      - mV
      - M
    * - box drift that the fitted model predicts at every trim code, calibrated at -40, 27
        and 125 C
-     - figure from CI run 9
+     - 70.8 to 94.6 (ff_hot, code 63)
      - 100
      - ppm/C
      - M
    * - failed checks of the self-checking logic bench around the model
-     - figure from CI run 9
+     - 0
      - 0
      -
      - L
    * - outputs unknown after reset, Icarus
-     - figure from CI run 9
+     - 0
      - 0
      -
      - L
    * - routing and DRC violations of the logic after the stock OpenROAD flow
-     - figure from CI run 9
+     - 0
      - 0
      -
      - F
    * - worst setup slack at slow and fast corners, 5 % derate, 1 MHz
-     - figure from CI run 9
+     - 396.6
      - 0 min
      - ns
      - F
    * - worst hold slack at slow and fast corners, 5 % derate
-     - figure from CI run 9
+     - 0.10
      - 0 min
      - ns
      - F

@@ -147,12 +147,14 @@ environment under `build/`).
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 8 below (048527d, a clean clone). In every row the core is the
+`make test` in CI run 9 (ff5a3fb, a clean clone, below). In every row the core is the
 drawn layout, extracted by Magic with capacitance only (the run's netlist folder holds
 `bgr_core.spice` as extracted); the other blocks are schematics with estimated wire
 loads, which is why signoff labels the rows "on the schematic". The whole-circuit rows
-co-simulate the logic, as described above. "Not measured" marks the rows whose parts are
-not built. The held-VREF row misses after the 1 us ramp, where VREF is still near 0 V at
+co-simulate the logic, as described above. The model's rows are judged at every corner,
+and the logic's bench, reset test and flow at tt only, because they take every corner's
+model parameters, or the slow and fast Liberty corners, in one run.
+The held-VREF row misses after the 1 us ramp, where VREF is still near 0 V at
 the end of the ramp and then overshoots as the core starts (0.85 to 1.04 V, 1.65 V before
 the new start-ups), and the replica row misses at ff_hot after the 1 us ramp, where the
 DAC line needs 26.9 us to come within 1 % (the search waits for it, see above).
@@ -171,26 +173,26 @@ DAC line needs 26.9 us to come within 1 % (the search waits for it, see above).
 | phase margin of the amplifier loop through the core | at least 55 | 74.243 | deg | ss_cold | 74.243 | 81.072 | met on the schematic |
 | supply current at typical, 1.8 V, 27 C, calibrated and running | at most 60 | 43.23 | uA | tt tramp=5e-05 | 43.23 | 43.23 | met on the schematic |
 | offset-trim DAC range from code 0 to code 63, referred to the amplifier input | at least 24 | 27.68 | mV | ss_cold | 27.68 | 28.224 | met on the schematic |
-| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.4553 | mV | tt | 0.446 | 0.4553 | met on the schematic |
+| largest step between adjacent trim codes, referred to the amplifier input | at most 0.5 | 0.4545 | mV | tt | 0.4463 | 0.4545 | met on the schematic |
 | whole circuit at typical with mismatch: the on-chip calibration leaves at most 1 mV of amplifier offset | at most 1 | 0.262 | mV | tt tramp=5e-05 sample 4 | 0.0111 | 0.262 | met on the schematic |
 | whole circuit at every corner: calibrates after reset release and settles VREF to 0.8 V within 3% | at least 0.776, at most 0.824 | 0.80445 | V | ff_hot tramp=1e-06 | 0.80078 | 0.80445 | met on the schematic |
 | beta-multiplier current within 2% of its final value 20 us after the supply ramp ends | at most 2 | 0 | % | tt tramp=1e-06 | 0 | 0 | met on the schematic |
-| real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 |  | mV |  |  |  | not measured |
-| self-checking calibration-logic bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.7552 | mV | ff_hot side=2 temp=125 | 0.2701 | 0.7552 | met on the schematic |
+| real-number model against the transistors' VREF over -40 to 125 C | at most 1.5 | 0.3726 | mV | ff_hot | 0.1258 | 0.3726 | met on the schematic |
+| self-checking calibration-logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the calibration logic after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the calibration logic at slow and fast corners, 5% derate, 1 MHz | at least 0 | 396.57 | ns | tt | 396.57 | 396.57 | met |
+| worst hold slack of the calibration logic at slow and fast corners, 5% derate | at least 0 | 0.1 | ns | tt | 0.1 | 0.1 | met |
+| VREF change from 1.62 to 1.98 V on a part whose offset needs a trim code near an end of the range | at most 4 | 0.7554 | mV | ff_hot side=2 temp=125 | 0.27 | 0.7554 | met on the schematic |
 | VREF within 0.5 % of its final value when DONE rises | at most 0.5 | 6.6008e-05 | % | ff_hot tramp=1e-06 | 6.8558e-06 | 6.6008e-05 | met on the schematic |
 | VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at least 0.776 | 0.79553 | V | ss_cold | 0.79553 | 0.7991 | met on the schematic |
 | VREF back within 3 % of 0.8 V 50 us after a 5 us supply dip without reset, both residual offset signs | at most 0.824 | 0.80975 | V | ff_hot | 0.80604 | 0.80975 | met on the schematic |
 | VREF with CAL and HOLD high and the code at mid-scale, error from 0.8 V (DC, the core held from GH) | at most 10 | 0.91925 | % | ff_hot temp=-40 | 0.25484 | 0.91925 | met on the schematic |
 | core branch current held from GH against its run current at the same code | at most 5 | 1.746 | % | ff_hot temp=125 | 1.4704 | 1.746 | met on the schematic |
-| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.12181 | % | ff_hot temp=-40 | 0.080916 | 0.12181 | met on the schematic |
+| DAC reference current IREF, change from 1.62 to 1.98 V at both temperature ends | at most 0.5 | 0.12181 | % | ff_hot temp=-40 | 0.080964 | 0.12181 | met on the schematic |
 | supply rejection at 10 kHz, 1.62 V, on a part whose offset needs a trim code near an end of the range | at least 40 | 44.377 | dB | ff_hot side=2 vdd=1.62 | 44.377 | 52.399 | met on the schematic |
 | phase margin of the amplifier loop through the core with the trim at either end of its range | at least 55 | 73.535 | deg | ss_cold code=63 | 73.535 | 82.341 | met on the schematic |
-| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4767 | mV | tt sample 3 | 0.4445 | 0.4767 | met on the schematic |
+| largest step between adjacent trim codes on 5 mismatch samples, referred to the amplifier input | at most 0.5 | 0.4763 | mV | tt sample 3 | 0.4447 | 0.4763 | met on the schematic |
 | trim range from code 0 to code 63 on 5 mismatch samples, referred to the amplifier input | at least 24 | 26.87 | mV | tt sample 1 | 26.87 | 28.585 | met on the schematic |
 | VREF within 10 % of 0.8 V from the end of the supply ramp until CAL falls, the macro held | at most 10 | 100.03 | % | tt tramp=1e-06 | 0.37381 | 100.03 | missed on the schematic |
 | calibration logic on the kit's transistor-level cells: failed checks of one search (code, CAL and DONE edges, comparator clock) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -200,6 +202,7 @@ DAC line needs 26.9 us to come within 1 % (the search waits for it, see above).
 | VREF within 10 % of 0.8 V from the end of a 1 ms supply ramp until CAL falls, the macro held | at most 10 | 0.83939 | % | ff_hot tramp=0.001 | 0.37888 | 0.83939 | met on the schematic |
 | DAC range referred to the amplifier input, change from 1.62 to 1.98 V at both temperature ends | at most 1 | 0.42168 | % | ss_cold supply_ends=1 temp=125 | 0.32821 | 0.42168 | met on the schematic |
 | held replica 20 us after the supply ramp against its DC point: the largest error of a core source unit's current on GH, of the replica's hx and of a DAC unit's current | at most 1 | 2.3693 | % | ff_hot tramp=1e-06 | 3.5751e-05 | 2.3693 | missed on the schematic |
+| box drift over -40 to 125 C that the fitted model predicts at every trim code, the offset set so that the search ends at that code, calibrated at -40, 27 and 125 C | at most 100 | 94.636 | ppm/C | ff_hot | 70.759 | 94.636 | met on the schematic |
 
 The drawn core alone (`signoff run signoff/bgr_core.toml` in the same CI run) ends in
 SIGNOFF PASS: no DRC violation in Magic's rules or the kit's KLayout deck, LVS matched,
