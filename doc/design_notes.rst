@@ -874,3 +874,14 @@ Noise
   MSN5, and 21 % from the pnps. ``meas`` does not work on noise plots, and vectors made
   with ``let`` are lost when ``noise`` makes its plots, so the deck reads the 1 kHz point
   by index and carries values in variables.
+
+CI run 9 over the CPU budget
+  CI run 9 (ff5a3fb, four benches at once) was green but took 185.5 CPU-minutes for
+  ``make test`` against 150. Its 20 whole-circuit runs of the same decks as CI run 8 took
+  3230 CPU-s against 2549 (the five mismatch samples 144 to 149 each against 72 to 84), the
+  model bench 112 to 142 CPU-s a corner against 50 to 61 run alone, and the dac sweep about
+  250 s a corner against 90 alone, while the first benches of the run (the 30 mismatch
+  samples, about 25 s each) were as fast as alone. So most of the rise is the machine's
+  speed during the run, on top of the model, its fault and the flow, which add about
+  15 CPU-minutes at run-9 speeds. Sign-off now runs two benches at once, as it would on the
+  2-core machine that the budget is set for.
