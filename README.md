@@ -248,38 +248,38 @@ machine. CPU time moves with the machine's load, so CI prints these figures and 
 judge them. Sign-off runs two benches at once (one on a 1-core machine), as on the 2-core machine
 that CI must also fit.
 
-CI run 8 (048527d, a clean clone on the 8-core machine with ../shared beside it and an
-empty HOME, 2026-12-26) was green: 57 passed, 0 failed, SIGNOFF PASS for `bgr_core`,
-SIGNOFF OPEN for `selfcal_ref` (29 of 37 items, every open one in `signoff/pending`),
-47 minutes of wall time and 148.4 CPU-minutes for `make test` with four benches at once,
-1.6 CPU-minutes under its budget. CI run 7 (22aaad2), the first of this circuit, failed
-(see `doc/design_notes.rst`, fourth pass). The whole-circuit runs simulate the ramp and
-145 us after reset release:
+CI run 9 (ff5a3fb, a clean clone on the 8-core machine with ../shared beside it and an
+empty HOME, 2026-12-26) was green: 63 passed, 0 failed, SIGNOFF PASS for `bgr_core` and
+SIGNOFF OPEN for `selfcal_ref` (36 of 38 spec items and the three planted faults, every
+open item in `signoff/pending`), 59 minutes of wall time and 185.5 CPU-minutes for
+`make test` with four benches at once. That is over the budget (`doc/design_notes.rst`,
+CI run 9 over the CPU budget), and sign-off has run two benches at once since.
+The whole-circuit runs simulate the ramp and 145 us after reset release:
 
-| run (corner, ramp, offset or mismatch sample) | cpu_s, CI run 8 |
+| run (corner, ramp, offset or mismatch sample) | cpu_s, CI run 9 |
 |---|---|
-| ff_hot_tramp_0.001 | 588.6 |
-| ff_hot_tramp_1e-06 | 84.6 |
-| ff_hot_tramp_1e-06_vos_-0.012 | 107.3 |
-| ff_hot_tramp_1e-06_vos_0.012 | 68.4 |
-| ff_hot_tramp_5e-05 | 172.3 |
-| ss_cold_tramp_0.001 | 165.4 |
-| ss_cold_tramp_1e-06 | 100.0 |
-| ss_cold_tramp_1e-06_vos_-0.012 | 100.4 |
-| ss_cold_tramp_1e-06_vos_0.012 | 105.6 |
-| ss_cold_tramp_5e-05 | 97.4 |
-| tt_tramp_0.001 | 158.3 |
-| tt_tramp_1e-06 | 93.7 |
-| tt_tramp_1e-06_vos_-0.012 | 94.7 |
-| tt_tramp_1e-06_vos_0.012 | 115.9 |
-| tt_tramp_5e-05 | 104.0 |
-| tt_tramp_5e-05_sample_1 | 71.9 |
-| tt_tramp_5e-05_sample_2 | 76.7 |
-| tt_tramp_5e-05_sample_3 | 76.7 |
-| tt_tramp_5e-05_sample_4 | 83.7 |
-| tt_tramp_5e-05_sample_5 | 83.7 |
-| all 20 | 2549 (42.5 CPU-minutes) |
+| ff_hot_tramp_0.001 | 595.0 |
+| ff_hot_tramp_1e-06 | 141.7 |
+| ff_hot_tramp_1e-06_vos_-0.012 | 92.5 |
+| ff_hot_tramp_1e-06_vos_0.012 | 104.0 |
+| ff_hot_tramp_5e-05 | 304.1 |
+| ss_cold_tramp_0.001 | 194.7 |
+| ss_cold_tramp_1e-06 | 129.2 |
+| ss_cold_tramp_1e-06_vos_-0.012 | 80.6 |
+| ss_cold_tramp_1e-06_vos_0.012 | 90.8 |
+| ss_cold_tramp_5e-05 | 140.2 |
+| tt_tramp_0.001 | 184.6 |
+| tt_tramp_1e-06 | 129.7 |
+| tt_tramp_1e-06_vos_-0.012 | 81.5 |
+| tt_tramp_1e-06_vos_0.012 | 90.4 |
+| tt_tramp_5e-05 | 139.9 |
+| tt_tramp_5e-05_sample_1 | 149.1 |
+| tt_tramp_5e-05_sample_2 | 146.8 |
+| tt_tramp_5e-05_sample_3 | 143.9 |
+| tt_tramp_5e-05_sample_4 | 145.6 |
+| tt_tramp_5e-05_sample_5 | 146.1 |
+| all 20 | 3230 (53.8 CPU-minutes) |
 
-CI makes two more whole-circuit runs: the main job's (75.2 CPU-s, before `make test`)
-and the own test of the input offset (58.7 CPU-s). The run after the 1 ms ramp at
+CI makes two more whole-circuit runs: the main job's (63.7 CPU-s, before `make test`)
+and the own test of the input offset (61.5 CPU-s). The run after the 1 ms ramp at
 ff_hot is over the 3 CPU-minutes a run may take (`cpu-slow-ramp` in `signoff/pending`).
