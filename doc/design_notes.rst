@@ -884,4 +884,6 @@ CI run 9 over the CPU budget
   samples, about 25 s each) were as fast as alone. So most of the rise is the machine's
   speed during the run, on top of the model, its fault and the flow, which add about
   15 CPU-minutes at run-9 speeds. Sign-off now runs two benches at once, as it would on the
-  2-core machine that the budget is set for.
+  2-core machine that the budget is set for. CI run 10 (22b6f31, the same benches two at a
+  time) took 121.2 CPU-minutes in 66 minutes of wall time, with the same table as CI run 9;
+  its five mismatch samples took 52 to 68 CPU-s and the model bench 39 to 54 a corner.

@@ -147,7 +147,7 @@ environment under `build/`).
 ## Results
 
 The table is signoff's `spec/table.md` from the `signoff run signoff/selfcal_ref.toml` of
-`make test` in CI run 9 (ff5a3fb, a clean clone, below). In every row the core is the
+`make test` in CI run 9 (ff5a3fb, a clean clone); CI run 10 (below) gave the same table. In every row the core is the
 drawn layout, extracted by Magic with capacitance only (the run's netlist folder holds
 `bgr_core.spice` as extracted); the other blocks are schematics with estimated wire
 loads, which is why signoff labels the rows "on the schematic". The whole-circuit rows
@@ -248,38 +248,38 @@ machine. CPU time moves with the machine's load, so CI prints these figures and 
 judge them. Sign-off runs two benches at once (one on a 1-core machine), as on the 2-core machine
 that CI must also fit.
 
-CI run 9 (ff5a3fb, a clean clone on the 8-core machine with ../shared beside it and an
-empty HOME, 2026-12-26) was green: 63 passed, 0 failed, SIGNOFF PASS for `bgr_core` and
-SIGNOFF OPEN for `selfcal_ref` (36 of 38 spec items and the three planted faults, every
-open item in `signoff/pending`), 59 minutes of wall time and 185.5 CPU-minutes for
-`make test` with four benches at once. That is over the budget (`doc/design_notes.rst`,
-CI run 9 over the CPU budget), and sign-off has run two benches at once since.
-The whole-circuit runs simulate the ramp and 145 us after reset release:
+CI run 10 (22b6f31, a clean clone on the 8-core machine with ../shared beside it and an
+empty HOME, 2026-12-26) was green: 63 passed, 0 failed, SIGNOFF PASS for `bgr_core`
+and SIGNOFF OPEN for `selfcal_ref` (36 of 38 spec items and 3 of 3 planted faults, every
+open item in `signoff/pending`), 66 minutes of wall time and 121.2 CPU-minutes for
+`make test` with two benches at once. Its rows read as in CI run 9 (ff5a3fb), which had run
+four benches at once and taken 185.5 CPU-minutes (`doc/design_notes.rst`, CI run 9 over
+the CPU budget). The whole-circuit runs simulate the ramp and 145 us after reset release:
 
-| run (corner, ramp, offset or mismatch sample) | cpu_s, CI run 9 |
+| run (corner, ramp, offset or mismatch sample) | cpu_s, CI run 10 |
 |---|---|
-| ff_hot_tramp_0.001 | 595.0 |
-| ff_hot_tramp_1e-06 | 141.7 |
-| ff_hot_tramp_1e-06_vos_-0.012 | 92.5 |
-| ff_hot_tramp_1e-06_vos_0.012 | 104.0 |
-| ff_hot_tramp_5e-05 | 304.1 |
-| ss_cold_tramp_0.001 | 194.7 |
-| ss_cold_tramp_1e-06 | 129.2 |
-| ss_cold_tramp_1e-06_vos_-0.012 | 80.6 |
-| ss_cold_tramp_1e-06_vos_0.012 | 90.8 |
-| ss_cold_tramp_5e-05 | 140.2 |
-| tt_tramp_0.001 | 184.6 |
-| tt_tramp_1e-06 | 129.7 |
-| tt_tramp_1e-06_vos_-0.012 | 81.5 |
-| tt_tramp_1e-06_vos_0.012 | 90.4 |
-| tt_tramp_5e-05 | 139.9 |
-| tt_tramp_5e-05_sample_1 | 149.1 |
-| tt_tramp_5e-05_sample_2 | 146.8 |
-| tt_tramp_5e-05_sample_3 | 143.9 |
-| tt_tramp_5e-05_sample_4 | 145.6 |
-| tt_tramp_5e-05_sample_5 | 146.1 |
-| all 20 | 3230 (53.8 CPU-minutes) |
+| ff_hot_tramp_0.001 | 510.8 |
+| ff_hot_tramp_1e-06 | 46.8 |
+| ff_hot_tramp_1e-06_vos_-0.012 | 90.2 |
+| ff_hot_tramp_1e-06_vos_0.012 | 81.0 |
+| ff_hot_tramp_5e-05 | 138.0 |
+| ss_cold_tramp_0.001 | 179.2 |
+| ss_cold_tramp_1e-06 | 87.3 |
+| ss_cold_tramp_1e-06_vos_-0.012 | 82.2 |
+| ss_cold_tramp_1e-06_vos_0.012 | 77.2 |
+| ss_cold_tramp_5e-05 | 89.2 |
+| tt_tramp_0.001 | 179.7 |
+| tt_tramp_1e-06 | 62.8 |
+| tt_tramp_1e-06_vos_-0.012 | 81.1 |
+| tt_tramp_1e-06_vos_0.012 | 84.3 |
+| tt_tramp_5e-05 | 74.9 |
+| tt_tramp_5e-05_sample_1 | 61.4 |
+| tt_tramp_5e-05_sample_2 | 68.5 |
+| tt_tramp_5e-05_sample_3 | 65.0 |
+| tt_tramp_5e-05_sample_4 | 52.1 |
+| tt_tramp_5e-05_sample_5 | 52.3 |
+| all 20 | 2164 (36.1 CPU-minutes) |
 
-CI makes two more whole-circuit runs: the main job's (63.7 CPU-s, before `make test`)
-and the own test of the input offset (61.5 CPU-s). The run after the 1 ms ramp at
+CI makes two more whole-circuit runs: the main job's (84.5 CPU-s, before `make test`)
+and the own test of the input offset (99.1 CPU-s). The run after the 1 ms ramp at
 ff_hot is over the 3 CPU-minutes a run may take (`cpu-slow-ramp` in `signoff/pending`).
