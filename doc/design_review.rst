@@ -664,6 +664,17 @@ of this pass found the cases below. The numbering continues the tables above.
      - ``make noise``.
      - 90.1 uV (0.1 to 10 Hz) and 334.7 uV (10 Hz to 100 kHz) rms with the resistor units'
        4kTR noise added by hand (``doc/datasheet.rst``).
+   * - 34
+     - On 30 mismatch samples at tt the DAC's largest step is 0.5001 to 0.5069 mV on three
+       samples, over the 0.5 mV limit that the five samples of CI meet, and one sample's
+       code sweep starts from the core's zero state (TX and TY at 1.6 uV), which the dac
+       bench does not refuse.
+     - serious
+     - None yet.
+     - ``make dac-samples``.
+     - Samples 9, 13 and 15 read 0.5061, 0.5001 and 0.5069 mV (0.5059 for sample 9 without
+       the 200 ns step cap); sample 25 reads 125.6 mV; the range holds on every sample
+       (507d774). Open (``dac-samples``).
 
 Drift on 30 mismatch samples
 ----------------------------
